@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* harness.spice  clock, pin drivers and loads around the macro
+* ----------------------------------------------------------------------------
+
+.param vl={min(vddl, vdd)}
+
+* clock
+vs_clk s_clk  0 pulse(0 {vl} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+
+* ----------------------------------------------------------------------------
+* Pin drivers, macro and loads
+* ----------------------------------------------------------------------------
+
+xd_clk  s_clk  clk  vbench 0 bench_driver
+xd_pd   s_pd   pd   vbench 0 bench_driver
+xd_we   s_we   we   vbench 0 bench_driver
+xd_a4   s_a4   a4   vbench 0 bench_driver
+xd_a3   s_a3   a3   vbench 0 bench_driver
+xd_a2   s_a2   a2   vbench 0 bench_driver
+xd_a1   s_a1   a1   vbench 0 bench_driver
+xd_a0   s_a0   a0   vbench 0 bench_driver
+xd_din7 s_din7 din7 vbench 0 bench_driver
+xd_din6 s_din6 din6 vbench 0 bench_driver
+xd_din5 s_din5 din5 vbench 0 bench_driver
+xd_din4 s_din4 din4 vbench 0 bench_driver
+xd_din3 s_din3 din3 vbench 0 bench_driver
+xd_din2 s_din2 din2 vbench 0 bench_driver
+xd_din1 s_din1 din1 vbench 0 bench_driver
+xd_din0 s_din0 din0 vbench 0 bench_driver
+
+xdut vddl vddh 0 clk pd we a4 a3 a2 a1 a0 din7 din6 din5 din4 din3 din2 din1 din0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ready dahram
+
+xl_dout7 dout7 vbench 0 bench_load
+xl_dout6 dout6 vbench 0 bench_load
+xl_dout5 dout5 vbench 0 bench_load
+xl_dout4 dout4 vbench 0 bench_load
+xl_dout3 dout3 vbench 0 bench_load
+xl_dout2 dout2 vbench 0 bench_load
+xl_dout1 dout1 vbench 0 bench_load
+xl_dout0 dout0 vbench 0 bench_load
+xl_ready ready vbench 0 bench_load

@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------------
+* initial.spice  start state of the macro's latches
+* ----------------------------------------------------------------------------
+

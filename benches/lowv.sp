@@ -1,0 +1,30 @@
+dahram lowv bench
+* ----------------------------------------------------------------------------
+* lowv.sp  words of both polarities at low VDDL
+* ----------------------------------------------------------------------------
+
+.include spice/dahram.spice
+.include spice/ls_bank.spice
+.include spice/control.spice
+.include spice/decoder.spice
+.include spice/array.spice
+.include spice/column.spice
+.include spice/wires.spice
+.include build/seq/dahram_seq.spice
+.include benches/bench_cells.spice
+.include benches/supplies.spice
+.include benches/harness.spice
+.include benches/initial.spice
+.include tests/cases/lowv_stim.spice
+
+.csparam tmax={tclk/20}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 0.5n $&tstop 0 $&tmax
+wrdata lowv.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+
+.end

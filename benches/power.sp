@@ -1,0 +1,38 @@
+dahram power bench
+* ----------------------------------------------------------------------------
+* power.sp  average power of random reads and writes
+* ----------------------------------------------------------------------------
+
+.include spice/dahram.spice
+.include spice/ls_bank.spice
+.include spice/control.spice
+.include spice/decoder.spice
+.include spice/array.spice
+.include spice/column.spice
+.include spice/wires.spice
+.include build/seq/dahram_seq.spice
+.include benches/bench_cells.spice
+.include benches/supplies.spice
+.include benches/harness.spice
+.include benches/initial.spice
+.include tests/cases/power_stim.spice
+
+.csparam tmax={tclk/20}
+.csparam tfrom={2*tclk}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 i(vvddh) i(vvddl)
+tran 0.5n $&tstop 0 $&tmax
+
+* both supplies, from the first access on
+let supply_w = -(v(vddh) * i(vvddh) + v(vddl) * i(vvddl))
+meas tran average_w avg supply_w from=$&tfrom to=$&tstop
+let total_uw = average_w * 1e6
+echo "total_uw = $&total_uw"
+
+wrdata power.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+
+.end

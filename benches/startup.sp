@@ -1,0 +1,35 @@
+dahram startup bench
+* ----------------------------------------------------------------------------
+* startup.sp  both supply orders and a lost VDDL
+* ----------------------------------------------------------------------------
+
+.include spice/dahram.spice
+.include spice/ls_bank.spice
+.include spice/control.spice
+.include spice/decoder.spice
+.include spice/array.spice
+.include spice/column.spice
+.include spice/wires.spice
+.include build/seq/dahram_seq.spice
+.include benches/bench_cells.spice
+.include benches/harness.spice
+.include benches/startup_supplies.spice
+.include benches/initial.spice
+.include tests/cases/startup_stim.spice
+
+* sequencer flops start in RUN, so only the PD shifter's fail-safe output can reset them
+.ic v(xdut.hdr_on)={vdd} v(xdut.ready_h)={vdd}
+
+.csparam tmax={tclk/10}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.hdr_on xdut.iso
+tran 0.5n $&tstop 0 $&tmax
+let hdr_on = v(xdut.hdr_on)
+let iso = v(xdut.iso)
+wrdata startup.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 hdr_on iso
+.endc
+
+.end

@@ -1,0 +1,33 @@
+dahram wake bench
+* ----------------------------------------------------------------------------
+* wake.sp  wake from a collapsed periphery
+* ----------------------------------------------------------------------------
+
+.include spice/dahram.spice
+.include spice/ls_bank.spice
+.include spice/control.spice
+.include spice/decoder.spice
+.include spice/array.spice
+.include spice/column.spice
+.include spice/wires.spice
+.include build/seq/dahram_seq.spice
+.include benches/bench_cells.spice
+.include benches/supplies.spice
+.include benches/harness.spice
+.include benches/initial.spice
+.include tests/cases/wake_stim.spice
+
+* periphery collapsed at the start
+.ic v(xdut.vddp)=0
+
+.csparam tmax={tclk/20}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 0.5n $&tstop 0 $&tmax
+wrdata wake.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+
+.end

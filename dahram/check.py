@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# check.py  errors and access time from bench waveforms
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+from dahram import patterns
+from dahram.waves import WaveError, logic, read_table, waves
+
+DOUT = [f"dout{bit}" for bit in range(patterns.BITS)]
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def word_at(douts, t, supply):
+    """DOUT as a list of bits (None where the level is undecided), bit 0 first."""
+    return [logic(douts[name].at(t), supply) for name in DOUT]
+
+
+def bit_errors(value, expected):
+    return sum(1 for bit, level in enumerate(value) if level != (expected >> bit) & 1)
+
+
+def read_errors(sequence, douts, period, supply):
+    errors = 0
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.is_read:
+            value = word_at(douts, patterns.sample_time(index, period), supply)
+            errors += bit_errors(value, cycle.expect)
+    return errors
+
+
+def hold_errors(sequence, douts, period, supply):
+    """DOUT bits that move between the rising edges around each write."""
+    errors = 0
+    for index, cycle in enumerate(sequence.cycles):
+        if not cycle.is_write:
+            continue
+        start = patterns.sample_time(index - 1, period)
+        stop = patterns.sample_time(index, period)
+        for name in DOUT:
+            wave = douts[name]
+            before, after = logic(wave.at(start), supply), logic(wave.at(stop), supply)
+            moved = wave.crossing(supply / 2, start, stop) is not None
+            if before is None or after is None or moved:
+                errors += 1
+    return errors
+
+
+def access_times(sequence, clock, douts, period, supply):
+    """Clock edge to the last changing DOUT bit, for every read whose data changes."""
+    times = []
+    for index, cycle in enumerate(sequence.cycles):
+        if not cycle.is_read:
+            continue
+        edge = patterns.rise_time(index, period)
+        start = clock.crossing(supply / 2, edge - period / 4, edge + period / 4, rising=True)
+        if start is None:
+            raise CheckError(f"no rising clock edge near {edge:g} s")
+        stop = patterns.sample_time(index, period)
+        before = word_at(douts, patterns.sample_time(index - 1, period), supply)
+        after = word_at(douts, stop, supply)
+        last = None
+        for bit, name in enumerate(DOUT):
+            if before[bit] is None or after[bit] is None or before[bit] == after[bit]:
+                continue
+            crossing = last_crossing(douts[name], supply / 2, start, stop)
+            if crossing is None:
+                raise CheckError(f"DOUT{bit} changed but never crossed in cycle {index}")
+            last = crossing if last is None else max(last, crossing)
+        if last is not None:
+            times.append(last - start)
+    return times
+
+
+def last_crossing(wave, level, start, stop):
+    found = None
+    while True:
+        crossing = wave.crossing(level, start, stop)
+        if crossing is None:
+            return found
+        found = crossing
+        start = crossing + 1e-15
+
+
+def ready_delay(sequence, ready, period, supply):
+    """READY at VDDL/2 after the last release, less the second rising edge after it."""
+    releases = sequence.releases()
+    if not releases:
+        raise CheckError("the sequence never releases PD")
+    release = releases[-1]
+    crossing = ready.crossing(supply / 2, release * period, len(sequence) * period, rising=True)
+    if crossing is None:
+        raise CheckError("READY never rose after release")
+    return crossing - patterns.rise_time(release + 1, period)
+
+
+def startup_errors(sequence, found, period, supply, vdd):
+    """Sequencer held off without VDDL, READY low in power-down and in time after release."""
+    errors = 0
+    for index in range(5, patterns.STARTUP_VDDL_ON):
+        t = patterns.sample_time(index, period)
+        if found["hdr_on"].at(t) > vdd / 2 or found["iso"].at(t) < vdd / 2:
+            errors += 1
+    powered = list(range(patterns.STARTUP_VDDL_ON + 5, patterns.STARTUP_FIRST_RELEASE))
+    powered += range(patterns.STARTUP_VDDH_AGAIN + 5, patterns.STARTUP_SECOND_RELEASE)
+    for index in powered:
+        if found["ready"].at(patterns.sample_time(index, period)) > supply / 2:
+            errors += 1
+    for release in (patterns.STARTUP_FIRST_RELEASE, patterns.STARTUP_SECOND_RELEASE):
+        edge = patterns.rise_time(release + 1, period)
+        if found["ready"].crossing(supply / 2, release * period, edge, rising=True) is None:
+            errors += 1
+    return errors
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None):
+    inner = ["hdr_on", "iso"] if bench == "startup" else []
+    found = waves(columns, ["clk", "ready"] + DOUT + inner)
+    douts = {name: found[name] for name in DOUT}
+    end = found["clk"].time[-1]
+    if end < patterns.sample_time(len(sequence) - 1, period):
+        raise CheckError(f"the run stops at {end:g} s, before the last sample")
+
+    errors = read_errors(sequence, douts, period, supply)
+    result = {}
+    if bench == "march":
+        result["address_errors" if pattern == 0 else "bit_errors"] = errors
+        result["hold_errors"] = hold_errors(sequence, douts, period, supply)
+        times = access_times(sequence, found["clk"], douts, period, supply)
+        if not times:
+            raise CheckError("no read changed DOUT, so access time is unmeasured")
+        result["access_ns"] = max(times) * 1e9
+    elif bench in ("retention", "wake"):
+        result["errors"] = errors
+        result["ready_ns"] = ready_delay(sequence, found["ready"], period, supply) * 1e9
+    elif bench == "lowv":
+        result["bit_errors"] = errors
+    elif bench == "power":
+        result["errors"] = errors
+    elif bench == "startup":
+        result["errors"] = errors + startup_errors(sequence, found, period, supply, vdd)
+    else:
+        raise CheckError(f"no checks for bench {bench}")
+    return result
+
+
+def sequence_of(bench, pattern):
+    if bench == "march":
+        return patterns.march(pattern)
+    return patterns.SEQUENCES[bench]()
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise CheckError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m dahram.check BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        period = environment("tclk")
+        supply = min(environment("vddl"), environment("vdd"))
+        pattern = int(environment("pattern")) if bench == "march" else None
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        columns = read_table(os.path.join(folder, f"{bench}.dat"))
+        result = figures(bench, sequence_of(bench, pattern), columns, period, supply,
+                         pattern, environment("vdd"))
+    except (CheckError, WaveError, ValueError, KeyError) as error:
+        print(f"check failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

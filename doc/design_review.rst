@@ -1,0 +1,110 @@
+==========================
+dahram design review table
+==========================
+
+1 Findings
+==========
+
+The plan of the macro was reviewed against its specification before any
+circuit was drawn. The table below keeps each finding with its failing case,
+its severity, the fix taken into the design, and the bench or run that covers
+it. A run that does not exist yet is named as open, and the same item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - READY released one edge after the second rising edge came about 215 ns
+       after PD fell, later than the second rising edge at 150 ns, at every
+       corner.
+     - The sequencer turns the header on at the first rising edge after
+       release and drops iso and pch_hold and raises ready at the falling edge
+       after that.
+     - retention and wake print ``ready_ns`` (READY at VDDL/2 less the second
+       rising edge), startup counts a late READY as an error. The sequencer's
+       own bench is open.
+   * - R2
+     - high
+     - The physical checkerboard holds the same data in every row of one
+       parity, so a stuck row address bit, a miswired row NAND2, a double
+       select or a lane swap reads back correctly.
+     - The march starts with a row pass, a distinct byte in one word of every
+       row, written and read in ascending order.
+     - march pattern 0 prints ``address_errors``, held to 0 by a project row.
+       The planted miswired row NAND2 is open.
+   * - R3
+     - high
+     - CLK keeps running through power-down. Without gating, the CLK shifter,
+       CLK_H and the clocked flops draw about 2 uA at ff_hot.
+     - The VDDL input drivers of every shifter but PD's own are gated by PD,
+       and PD changes only while CLK is low.
+     - pdcurrent toggles CLK and every other input at 10 MHz in power-down,
+       at VDDL 0.8 V and 1.8 V.
+   * - R4
+     - high
+     - The off PMOS of 25 VDDL gates leak about 6 uA at ff, 70 C and VDDL
+       1.8 V when 0.35 um long.
+     - Every VDDL PMOS that is off in power-down is about 1 um long. The
+       bench's drivers and loads have their own VDDL source.
+     - pdcurrent at ff_hot and VDDL 1.8 V, printing ``vddl_ua`` beside the
+       total.
+   * - R5
+     - medium
+     - Array leakage with pfet_01v8 loads was first put at 5 to 11 uA. A
+       single-device operating point gives about 0.5 uA.
+     - The bitcell loads are pfet_01v8_hvt.
+     - pdcurrent at ff_hot, and snm after every change of load.
+   * - R6
+     - medium
+     - In 2 us of power-down VDDP droops only tens of mV when cold, so a
+       dropped read or a missing wordline clamp passes on stale DOUT.
+     - The last read before power-down returns the complement of the first
+       read after it. A second case starts with the periphery at 0 V.
+     - retention (complement read on the third edge), and wake with
+       ``wake_errors`` held to 0 by a project row. The planted late release is
+       open.
+   * - R7
+     - medium
+     - With VDDL absent the PD shifter's output floats, the sequencer can
+       settle in RUN, and READY follows VDDL up.
+     - The PD shifter is fail-safe and reads power-down through a weak VDDH
+       device when VDDL is absent.
+     - startup holds VDDL at 0 for 20 us with the sequencer flops started in
+       RUN, and counts every cycle in which hdr_on is high or iso is low.
+   * - R8
+     - medium
+     - SAE fired in write cycles, so the output latch took the write split and
+       DOUT moved in a write cycle.
+     - SAE is qualified by the registered !WE, and the output latch loads only
+       while SAE is high.
+     - march samples DOUT around every write and prints ``hold_errors``, held
+       to 0 by a project row.
+   * - R9
+     - high
+     - The bench table came to about 300 CPU-minutes, and ngspice's defaults
+       made one march run about an hour.
+     - Whole-macro benches use KLU and a largest step of tclk/20 (5 ns at
+       10 MHz). The march runs as three runs chosen by its pattern.
+     - The timing table in section 2.
+   * - R10
+     - medium
+     - A bitcell at a mean read SNM of 190 mV and a sigma of 25 mV misses
+       about one seed in twelve at the weakest corner.
+     - The bitcell targets a mean of at least 210 mV and a sigma of at most
+       25 mV.
+     - snm at every process corner at 0 and 70 C, 30 samples each. The run
+       with other seeds is open.
+
+2 Run time
+==========
+
+The table below gives the CPU time of one run of each bench at ss_cold, and
+is filled from the sign-off log.

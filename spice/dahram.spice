@@ -1,0 +1,89 @@
+* ----------------------------------------------------------------------------
+* dahram.spice  top level of the dahram macro
+* ----------------------------------------------------------------------------
+
+.subckt dahram VDDL VDDH VSS CLK PD WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 READY
+
+* ----------------------------------------------------------------------------
+* Up-shifters and the drawn bank
+* ----------------------------------------------------------------------------
+
+xbank CLK WE A4 A3 A2 A1 A0 PD CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DOUT0_H DOUT0
++ VDDL VDDH VSS ls_bank
+
+xlsdin7 DIN7 PD DIN7_H VDDL VDDH VSS ls_up
+xlsdin6 DIN6 PD DIN6_H VDDL VDDH VSS ls_up
+xlsdin5 DIN5 PD DIN5_H VDDL VDDH VSS ls_up
+xlsdin4 DIN4 PD DIN4_H VDDL VDDH VSS ls_up
+xlsdin3 DIN3 PD DIN3_H VDDL VDDH VSS ls_up
+xlsdin2 DIN2 PD DIN2_H VDDL VDDH VSS ls_up
+xlsdin1 DIN1 PD DIN1_H VDDL VDDH VSS ls_up
+xlsdin0 DIN0 PD DIN0_H VDDL VDDH VSS ls_up
+
+* fail-safe, so power-down is read while VDDL is absent
+xlspd PD PD_H VDDL VDDH VSS ls_up_fs
+
+* ----------------------------------------------------------------------------
+* Always-on island
+* ----------------------------------------------------------------------------
+
+xseq    CLK_H PD_H HDR_ON ISO PCH_HOLD READY_H VDDH VSS dahram_seq
+xheader HDR_ON VDDP VDDH VSS header
+
+xiso7 QB7 ISO DOUT7_H VDDH VSS iso_gate
+xiso6 QB6 ISO DOUT6_H VDDH VSS iso_gate
+xiso5 QB5 ISO DOUT5_H VDDH VSS iso_gate
+xiso4 QB4 ISO DOUT4_H VDDH VSS iso_gate
+xiso3 QB3 ISO DOUT3_H VDDH VSS iso_gate
+xiso2 QB2 ISO DOUT2_H VDDH VSS iso_gate
+xiso1 QB1 ISO DOUT1_H VDDH VSS iso_gate
+xiso0 QB0 ISO DOUT0_H VDDH VSS iso_gate
+
+* ----------------------------------------------------------------------------
+* Gated periphery and array
+* ----------------------------------------------------------------------------
+
+xcontrol CLK_H WE_H A4_H A3_H A2_H A1_H A0_H
++ DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H DIN2_H DIN1_H DIN0_H
++ PCH_HOLD ISO A4Q A3Q A2Q A1Q WLEN PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN SAE
++ D7 D6 D5 D4 D3 D2 D1 D0 VDDP VSS control
+
+xdecoder A4Q A3Q A2Q A1Q WLEN ISO
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS decoder
+
+xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
++ BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDH VSS array
+
+xcolumn BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
++ BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
++ PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN SAE
++ D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB0 VDDP VSS column
+
+* ----------------------------------------------------------------------------
+* Down-shifters
+* ----------------------------------------------------------------------------
+
+xlsdout7 DOUT7_H DOUT7 VDDL VSS ls_down
+xlsdout6 DOUT6_H DOUT6 VDDL VSS ls_down
+xlsdout5 DOUT5_H DOUT5 VDDL VSS ls_down
+xlsdout4 DOUT4_H DOUT4 VDDL VSS ls_down
+xlsdout3 DOUT3_H DOUT3 VDDL VSS ls_down
+xlsdout2 DOUT2_H DOUT2 VDDL VSS ls_down
+xlsdout1 DOUT1_H DOUT1 VDDL VSS ls_down
+xlsready READY_H READY VDDL VSS ls_down
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+xwires BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8
++ BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15
++ BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H
++ DIN2_H DIN1_H DIN0_H DOUT7_H DOUT6_H DOUT5_H DOUT4_H DOUT3_H DOUT2_H DOUT1_H
++ DOUT0_H PD_H ISO PCHB SAE WLEN VSS wires
+
+.ends dahram
