@@ -14,7 +14,6 @@ dahram pdcurrent bench
 .include benches/bench_cells.spice
 .include benches/supplies.spice
 .include benches/harness.spice
-.include benches/initial.spice
 .include tests/cases/pdcurrent_stim.spice
 
 .csparam tmax={tclk/20}

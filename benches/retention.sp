@@ -14,7 +14,6 @@ dahram retention bench
 .include benches/bench_cells.spice
 .include benches/supplies.spice
 .include benches/harness.spice
-.include benches/initial.spice
 .include tests/cases/retention_stim.spice
 
 .csparam tmax={tclk/20}

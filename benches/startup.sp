@@ -14,7 +14,6 @@ dahram startup bench
 .include benches/bench_cells.spice
 .include benches/harness.spice
 .include benches/startup_supplies.spice
-.include benches/initial.spice
 .include tests/cases/startup_stim.spice
 
 * sequencer flops start in RUN, so only the PD shifter's fail-safe output can reset them

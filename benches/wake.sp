@@ -14,7 +14,6 @@ dahram wake bench
 .include benches/bench_cells.spice
 .include benches/supplies.spice
 .include benches/harness.spice
-.include benches/initial.spice
 .include tests/cases/wake_stim.spice
 
 * periphery collapsed at the start

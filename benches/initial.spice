@@ -1,4 +1,0 @@
-* ----------------------------------------------------------------------------
-* initial.spice  start state of the macro's latches
-* ----------------------------------------------------------------------------
-
