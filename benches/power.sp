@@ -18,6 +18,8 @@ dahram power bench
 
 .csparam tmax={tclk/20}
 .csparam tfrom={2*tclk}
+.csparam vddh_volts={vdd}
+.csparam vddl_volts={min(vddl, vdd)}
 
 .control
 set wr_singlescale
@@ -26,9 +28,9 @@ save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 i(vvddh) i(vvddl)
 tran 0.5n $&tstop 0 $&tmax
 
 * both supplies, from the first access on
-let supply_w = -(v(vddh) * i(vvddh) + v(vddl) * i(vvddl))
-meas tran average_w avg supply_w from=$&tfrom to=$&tstop
-let total_uw = average_w * 1e6
+meas tran vddh_a avg i(vvddh) from=$&tfrom to=$&tstop
+meas tran vddl_a avg i(vvddl) from=$&tfrom to=$&tstop
+let total_uw = -(vddh_volts * vddh_a + vddl_volts * vddl_a) * 1e6
 echo "total_uw = $&total_uw"
 
 wrdata power.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

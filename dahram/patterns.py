@@ -179,6 +179,9 @@ def retention():
     contents[first], contents[second] = 0xA5, 0x5A
     cycles = wake_cycles()
     cycles += [write(first, 0xA5), write(second, 0x5A), read(first, 0xA5), read(second, 0x5A)]
+
+    # PD clamps DOUT at once, so the last read is sampled in an idle cycle
+    cycles += [Cycle(pd=0)]
     cycles += power_down(RETENTION_CYCLES)
 
     # released at the start of the next cycle; the first read sits on the third edge
