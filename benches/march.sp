@@ -23,6 +23,8 @@ set wr_singlescale
 set wr_vecnames
 save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 tran 0.5n $&tstop 0 $&tmax
+* processor time of the run, for the run-time table of the design review
+rusage time
 wrdata march.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 

@@ -24,6 +24,8 @@ set wr_singlescale
 set wr_vecnames
 save clk i(vvddh) i(vvddl)
 tran 0.5n $&tstop 0 $&tmax
+* processor time of the run, for the run-time table of the design review
+rusage time
 
 * averaged once the periphery has settled
 meas tran vddh_a avg i(vvddh) from=$&tfrom to=$&tstop

@@ -26,6 +26,8 @@ set wr_singlescale
 set wr_vecnames
 save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 i(vvddh) i(vvddl)
 tran 0.5n $&tstop 0 $&tmax
+* processor time of the run, for the run-time table of the design review
+rusage time
 
 * both supplies, from the first access on
 meas tran vddh_a avg i(vvddh) from=$&tfrom to=$&tstop

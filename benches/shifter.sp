@@ -88,6 +88,8 @@ cwdout dout0 0 10f
 .control
 save clk we a4 a3 a2 a1 a0 clk_h we_h a4_h a3_h a2_h a1_h a0_h dout0_h dout0 vddh vddl
 tran 20p 220n
+* processor time of the run, for the run-time table of the design review
+rusage time
 
 meas tran vddh_level find v(vddh) at=10n
 meas tran vddl_level find v(vddl) at=10n

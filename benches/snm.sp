@@ -46,6 +46,8 @@ let sum1 = v(xcell.q) + v(xcell.qb)
 alter rq  = 1e12
 alter rqb = 1e-3
 dc vshiftqb $&vmin $&vmax 2m
+* processor time of the run, for the run-time table of the design review
+rusage time
 let sum2 = v(xcell.q) + v(xcell.qb)
 
 * lobes and margin

@@ -228,7 +228,8 @@ def random_accesses(seed=POWER_SEED, count=POWER_ACCESSES):
 def startup():
     """VDDH first with VDDL held at 0, then VDDL first; each release writes and reads."""
     cycles = power_down(STARTUP_FIRST_RELEASE)
-    cycles += [Cycle(), Cycle(), write(5, 0x3C), read(5, 0x3C)]
+    # PD clamps DOUT at once, so the read is sampled in an idle cycle before PD
+    cycles += [Cycle(), Cycle(), write(5, 0x3C), read(5, 0x3C), Cycle()]
     cycles += power_down(STARTUP_SECOND_RELEASE - len(cycles))
     cycles += [Cycle(), Cycle(), write(10, 0xC3), read(10, 0xC3)]
     return Sequence(cycles, checkerboard())

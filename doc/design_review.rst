@@ -92,7 +92,11 @@ signoff/pending.
      - The bench table came to about 300 CPU-minutes, and ngspice's defaults
        made one march run about an hour.
      - Whole-macro benches use KLU and a largest step of tclk/20 (5 ns at
-       10 MHz). The march runs as three runs chosen by its pattern.
+       10 MHz). The march runs as three runs chosen by its pattern. Gear
+       integration and a reltol of 3e-4 were added later for accuracy (see
+       the design failures, sections 5 and 6). Bypass, tried with Gear on
+       the tt march at pattern 1 and VDDL 0.8 V, moved access_ns from 7.02
+       to 6.92 ns (1.5 %), so it is not used.
      - The timing table in section 2.
    * - R10
      - medium

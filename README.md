@@ -45,7 +45,10 @@ instantiated by position.
 | READY        | output    | VDDL   | high once accesses are accepted after power-down      |
 
 Inputs change at the falling edge of CLK, and PD changes only while CLK is
-low. Accesses are accepted from the second rising edge after PD falls.
+low. Accesses are accepted from the second rising edge after PD falls. DOUT
+and READY read 0 from the moment PD rises, so the data of the last read
+before power-down is taken before PD rises: leave one idle cycle between that
+read and PD.
 
 ## 3 Results
 
