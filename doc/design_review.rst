@@ -110,5 +110,73 @@ signoff/pending.
 2 Run time
 ==========
 
-The table below gives the CPU time of one run of each bench at ss_cold, and
-is filled from the sign-off log.
+The table below gives the processor time of one run of each bench at
+ss_cold, as ngspice's ``rusage time`` printed it in the run logs of the CI
+sign-off run of commit 4d6dc54 (schematic netlists, KLU, Gear integration,
+reltol 3e-4). The last columns give the runs of each bench at all corners and
+their processor time together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 12 20
+
+   * - Bench
+     - Run at ss_cold
+     - CPU minutes
+     - Runs
+     - CPU minutes, all runs
+   * - march
+     - pattern 1, VDDL 0.8 V (pattern 0: 17.5, pattern 2: 27.0)
+     - 27.2
+     - 17
+     - 420.4
+   * - startup
+     - both supply orders, 28 us
+     - 34.9
+     - 5
+     - 116.2
+   * - retention
+     - 2 us of power-down
+     - 13.1
+     - 5
+     - 63.4
+   * - wake
+     - every row read after a collapsed periphery
+     - 10.7
+     - 5
+     - 49.2
+   * - power
+     - tt only
+     - (17.6 at tt)
+     - 1
+     - 17.6
+   * - pdcurrent
+     - ff_hot only
+     - (4.3 at ff_hot, mean)
+     - 2
+     - 8.6
+   * - lowv
+     - tt only
+     - (3.2 at tt)
+     - 1
+     - 3.2
+   * - shifter
+     - ls_bank, VDDL 0.8 V
+     - 0.3
+     - 10
+     - 3.4
+   * - snm
+     - one mismatch sample
+     - 0.004
+     - 300
+     - 1.3
+
+The benches took 683 CPU-minutes in all, and the whole ``signoff run`` took
+98 minutes of wall time on 8 cores (687 CPU-minutes of user time for all of
+``.ci/run``). That is 2.9 times the aim of 240 CPU-minutes (30 minutes on 8
+cores). The march alone is 420 CPU-minutes, about 25 s of processor time a
+clock cycle, where the plan had budgeted 3.4 s from a probe that ran with
+bypass and the trapezoidal rule. Gear integration and the tighter reltol,
+which the design failures show to be needed for correct results, cost about
+2 to 4 times the timepoints of the first settings. The aim is not met and
+stays open.

@@ -52,7 +52,42 @@ read and PD.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` on a clean clone
+(`signoff run signoff/dahram.toml` on commit 4d6dc54), simulated on the
+schematic netlists of every block at the corners tt, ss_cold, ff_hot, sf_cold
+and fs_hot. No block is drawn yet, so no figure comes from an extracted
+layout, and there is no model yet. The worst corner of each row is given.
+
+| Row                | Limit           | Worst figure          | Corner, condition            | Status  |
+|--------------------|-----------------|-----------------------|------------------------------|---------|
+| bit_errors         | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
+| function_tt        | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V     | met     |
+| access_ns          | at most 40 ns   | 10.49 ns              | ss_cold, VDDL 0.8 V          | met     |
+| shifter_rise_ns    | at most 15 ns   | 3.18 ns               | sf_cold, VDDL 0.8 V          | met     |
+| shifter_fall_ns    | at most 15 ns   | 2.81 ns               | ss_cold, VDDL 0.8 V          | met     |
+| shifter_skew_pct   | at most 20 %    | 14.0 %                | ff_hot, VDDL 1.2 V           | met     |
+| read_snm_mv        | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V   | met     |
+| retention_errors   | 0 bits          | 0 bits                | every corner                 | met     |
+| pd_current_ua      | at most 3 uA    | 0.380 uA              | ff_hot, VDDL 1.8 V           | met     |
+| power_uw           | at most 100 uW  | 66.6 uW               | tt                           | met     |
+| low_vddl_errors    | 0 bits          | 32 bits               | tt, VDDL 0.6 V, 1 MHz        | open    |
+| startup_errors     | 0 errors        | 0 errors              | every corner                 | met     |
+| address_errors     | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
+| hold_errors        | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
+| wake_errors        | 0 bits          | 0 bits                | every corner                 | met     |
+
+READY crossed VDDL/2 between 42.7 ns (sf_cold) and 46.8 ns (ff_hot) before
+the second rising edge after release in the wake and retention benches. At
+VDDL 1.8 V and tt the access time is 4.50 ns. The shifter's skew at VDDL
+0.8 V reaches 45.5 % (ff_hot), outside the row's condition. In power-down at
+ff_hot, 0.364 uA of the 0.380 uA flows from VDDL.
+
+The sign-off run ended SIGNOFF FAIL for one reason only: the missed stretch
+row low_vddl_errors is printed as a note, not a failure, so its pending row
+covered nothing and had to move under a key of the project's own. The model, the sequencer's bench, reset test and flow have no figures yet, so
+model_error_pct and the five sequencer rows are open, as are the parts listed
+in signoff/pending. low_vddl_errors is open because the up-shifters do not
+switch at VDDL 0.6 V, so the macro never leaves power-down.
 
 ## 4 Use
 
