@@ -84,7 +84,8 @@ ff_hot, 0.364 uA of the 0.380 uA flows from VDDL.
 
 The sign-off run ended SIGNOFF FAIL for one reason only: the missed stretch
 row low_vddl_errors is printed as a note, not a failure, so its pending row
-covered nothing and had to move under a key of the project's own. The model, the sequencer's bench, reset test and flow have no figures yet, so
+covered nothing and had to move under a key of the project's own. The model,
+the sequencer's bench, reset test and flow have no figures yet, so
 model_error_pct and the five sequencer rows are open, as are the parts listed
 in signoff/pending. low_vddl_errors is open because the up-shifters do not
 switch at VDDL 0.6 V, so the macro never leaves power-down.
