@@ -123,9 +123,12 @@ foreach pin clk we a4 a3 a2 a1 a0
   let rise = rise_$pin * 1e9
   let fall = fall_$pin * 1e9
   let skew = 100 * (rise / fall - 1)
+  let delay = rise
   if fall > rise
     let skew = 100 * (fall / rise - 1)
+    let delay = fall
   end
+  echo delay_ns = $&delay
   echo rise_ns = $&rise
   echo fall_ns = $&fall
   echo skew_pct = $&skew
