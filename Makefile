@@ -7,14 +7,16 @@ PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG     := signoff/dahram.toml
+BANK       := signoff/ls_bank.toml
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist seq test check clean
+.PHONY: all netlist seq layout crossings test check clean
 
-all: netlist seq
-	signoff sim $(CONFIG) march --corner tt
+# one typical march run, the checkerboard at VDDL 0.8 V; make check runs all
+all: netlist seq layout
+	signoff sim $(CONFIG) march --corner tt --at pattern=1 --at vddl=0.8
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -63,13 +65,47 @@ build/seq:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# Shifter bank layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/ls_bank.gds
+
+# Magic would add to the cells left by the last run, so they are removed first.
+build/layout/ls_bank.gds: layout/ls_bank.tcl | build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && $(MAGIC) ../../layout/ls_bank.tcl > magic.log 2>&1
+	@test -s $@
+
+doc/ls_bank_layout.png: build/layout/ls_bank.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+build/layout:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS  := crossings/crossings.toml
+CROSS_OUT  := build/crossings
+
+crossings: netlist seq layout
+	signoff sim $(CROSSINGS) shifter snm saoffset column writemargin wake --out $(CROSS_OUT)
+	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT)/spec/values.csv -o doc/crossings_table.rst
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: netlist seq
+test: netlist seq layout
 	$(PYTHON) -m pytest -q tests
 
+# the drawn bank first, since its run is short
 check: test
+	signoff run $(BANK)
 	signoff run $(CONFIG)
 
 clean:

@@ -104,13 +104,16 @@ def ready_delay(sequence, ready, period, supply):
 
 def startup_errors(sequence, found, period, supply, vdd):
     """Sequencer held off without VDDL, READY low in power-down and in time after release."""
+    ramp = patterns.STARTUP_RAMP
+    unpowered = list(range(ramp, patterns.STARTUP_VDDH_OFF))
+    unpowered += range(patterns.STARTUP_VDDH_ON + ramp, patterns.STARTUP_VDDL_ON)
     errors = 0
-    for index in range(5, patterns.STARTUP_VDDL_ON):
+    for index in unpowered:
         t = patterns.sample_time(index, period)
         if found["hdr_on"].at(t) > vdd / 2 or found["iso"].at(t) < vdd / 2:
             errors += 1
-    powered = list(range(patterns.STARTUP_VDDL_ON + 5, patterns.STARTUP_FIRST_RELEASE))
-    powered += range(patterns.STARTUP_VDDH_AGAIN + 5, patterns.STARTUP_SECOND_RELEASE)
+    powered = list(range(patterns.STARTUP_VDDL_ON + ramp, patterns.STARTUP_FIRST_RELEASE))
+    powered += range(patterns.STARTUP_VDDH_AGAIN + ramp, patterns.STARTUP_SECOND_RELEASE)
     for index in powered:
         if found["ready"].at(patterns.sample_time(index, period)) > supply / 2:
             errors += 1

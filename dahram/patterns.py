@@ -19,14 +19,18 @@ SAMPLE_MARGIN = 1e-9
 # power-down of the retention bench, in cycles of 100 ns
 RETENTION_CYCLES = 20
 
-# start-up bench, in cycles: VDDL absent with VDDH up, supplies cut, then
-# VDDL ahead of VDDH
-STARTUP_VDDL_ON = 200
-STARTUP_FIRST_RELEASE = 220
-STARTUP_SUPPLIES_OFF = 240
-STARTUP_VDDL_AGAIN = 260
-STARTUP_VDDH_AGAIN = 270
-STARTUP_SECOND_RELEASE = 280
+# start-up bench, in cycles: VDDH up with VDDL absent from t = 0, VDDH
+# cut and ramped again from 0 V with VDDL still absent, VDDL up and a first
+# release, both supplies cut, then VDDL ahead of VDDH and a second release
+STARTUP_RAMP = 5
+STARTUP_VDDH_OFF = 10
+STARTUP_VDDH_ON = 20
+STARTUP_VDDL_ON = 50
+STARTUP_FIRST_RELEASE = 60
+STARTUP_SUPPLIES_OFF = 70
+STARTUP_VDDL_AGAIN = 80
+STARTUP_VDDH_AGAIN = 85
+STARTUP_SECOND_RELEASE = 95
 
 POWER_SEED = 1
 POWER_ACCESSES = 32
@@ -240,6 +244,19 @@ def toggling_power_down(cycles=30):
     sequence = [Cycle(pd=1, we=index & 1, addr=0x15 if index & 1 else 0x0A,
                       din=0x55 if index & 1 else 0xAA) for index in range(cycles)]
     return Sequence(sequence, checkerboard())
+
+
+def startup_schedule():
+    """Supply events of the start-up bench, in cycles, as deck parameters."""
+    return {
+        "ramp": STARTUP_RAMP,
+        "vddh_off": STARTUP_VDDH_OFF,
+        "vddh_on": STARTUP_VDDH_ON,
+        "vddl_on": STARTUP_VDDL_ON,
+        "supplies_off": STARTUP_SUPPLIES_OFF,
+        "vddl_again": STARTUP_VDDL_AGAIN,
+        "vddh_again": STARTUP_VDDH_AGAIN,
+    }
 
 
 SEQUENCES = {

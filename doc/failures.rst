@@ -115,3 +115,130 @@ Fix
   reltols of 1e-4 and 3e-4 (and trtol 1) kept every cell. At 3e-4 the full power deck read no
   bit wrong (66.6 uW) and the wake deck none, while the trapezoidal rule at
   the same reltol still read 16 bits wrong in the power deck, so Gear stays.
+
+7 Write margin read 0 mV on one side
+====================================
+
+Seen
+  The first write-margin deck swept one bitline through both sides in a
+  single DC sweep and gave 0 mV for the BLB side at every sample.
+
+Cause
+  ngspice's DC sweep returns to the nodeset state wherever that state still
+  exists, so the cell flipped back at 0.69 V as BL rose again.
+
+Fix
+  Two downward sweeps, one for each side, with the cell's starting state set
+  by a nodeset parameter that alterparam and reset move between them.
+
+8 A plain ngspice copy drew other mismatch samples
+==================================================
+
+Seen
+  A sense-amplifier sample rerun by hand in plain ngspice with the same seed
+  gave an offset of 4.83 mV where the sign-off run gave 12.26 mV.
+
+Cause
+  The sign-off runs start ngspice with ``ngbehavior=hsa``, which changes the
+  order of the mismatch draws.
+
+Fix
+  Copies of sign-off decks are run with ``SPICE_USERINIT_DIR`` pointing at
+  the sign-off run's own start-up folder.
+
+9 A softer header did not allow a looser reltol
+===============================================
+
+Seen
+  With the default reltol of 1e-3, the cut power deck at tt flipped 96
+  cells in one 0.57 ns step at 157.9 ns, while the header charged VDDP. A
+  header whose gate pull-down was 4 um long, so that it turns on over about
+  20 ns, kept every cell in that deck but still flipped 36 cells at ss_cold
+  and 33 at ff_hot in the cut wake deck, all in one 1.27 ns step at 166.5 ns.
+
+Cause
+  Numerical, as in section 6. The loose Newton tolerance, not the speed of
+  the edge, lets a long step settle on the other state of the cells.
+
+Fix
+  The header is unchanged. reltol stays at 3e-4 and trtol is raised to 20,
+  which lets the step grow as far as reltol 1e-3 did while Newton keeps the
+  tighter tolerance. Every cell kept its state in the three decks above with
+  that setting, and the figures of the march and wake decks moved by less
+  than 1 % (design review, run-time table).
+
+10 Up-shifters stuck at VDDL 0.6 V, first attempt
+=================================================
+
+Seen
+  At tt and VDDL 0.6 V, ls_up held OUT high after IN fell, with node a stuck
+  at 1.25 V and 9.8 uA drawn from VDDH, and ls_up_fs never left power-down.
+  These and the figures of the next two entries come from a deck of the
+  shifters alone, each driven by the bench driver of the shifter bench and
+  loaded like CLK_H. With the keeper MK and the y reset MPY lengthened from
+  1 um to 3 um, ls_up switched at 0.6 V (11.7 ns rising, 7.0 ns falling) and
+  met 3.15 ns at ss_cold and 0.8 V, but at 0.55 V its rising edge stuck with
+  2.6 uA from VDDH.
+
+Cause
+  Both lvt pull-downs fight PMOS devices that are fully on: MN2 the keeper MK
+  and MP2, MN1 the reset MPY and the diode MP1. With MK and MPY weaker the
+  falling edge is free, but MN1 at 2/0.35 still limits the rising edge, and
+  the margin below 0.6 V is 50 mV or less.
+
+Fix
+  Dropped. The next attempt also widens the pull-downs.
+
+11 Up-shifter skew near its limit with wider pull-downs
+=======================================================
+
+Seen
+  With MN1 at 3/0.15 (from 2/0.35) and MN2 at 3/0.15 (from 2/0.15) beside
+  the longer MK and MPY, ls_up switched at 0.55 V (22.2 ns rising, 18.1 ns
+  falling) and at 0.6 V (9.1 ns, 5.5 ns), and no edge at 0.8 V took more
+  than 3.2 ns. At VDDL 1.2 V the skew reached 18.8 % at ss_cold (0.95 ns
+  rising, 1.13 ns falling) and 17.7 % at sf_cold, close to the 20 % of the
+  skew row before extraction adds wire load. For ls_up_fs, a VDDL sense
+  device (nfet_01v8_lvt 0.42/1, gate on VDDL) against a single
+  pfet_01v8_hvt pull-up stopped the simulator at ss when the pull-up was
+  0.42/10 (the model fault of entry 1, which appears from 7 um at this
+  width), and lost to the pull-up at 0.6 V when it was 0.42/4, holding the
+  output in power-down with 105 uA.
+
+Cause
+  The falling edge at 1.2 V slowed: with MPY three times longer, y returns
+  to VDDH more slowly once a starts to fall, so MP2 conducts against MN2 for
+  longer.
+
+Fix
+  Dropped. The next attempt speeds the falling path in the balancing
+  inverters and gives the fail-safe a weaker pull-up and a stronger sense
+  device.
+
+12 Up-shifters at VDDL 0.6 V, kept attempt
+==========================================
+
+Seen
+  The skew of the previous entry left under 2 % of margin at ss_cold and
+  1.2 V.
+
+Cause
+  The falling path, a through ab and c to the OR stage, was slower than the
+  rising one at 1.2 V.
+
+Fix
+  MPI1 is 1.26 um wide (from 0.84 um) and MNI2 0.84 um (from 0.42 um), so ab
+  rises and c falls sooner. ls_up keeps its ports, devices and nets. In
+  ls_up_fs the old fail-safe (a diode-connected MFS1 feeding MFS2, gate on
+  VDDL, which stayed on at 0.6 V) is replaced by a VDDL sense device MFS3
+  (nfet_01v8_lvt 1/0.5, gate on VDDL) on node sense, pulled up by MFS1 and
+  MFS2 (two pfet_01v8_hvt 0.42/6 in series, gates on a) only while a is low.
+  While VDDL is absent, sense rises and MFS4 (nfet_01v8 1/0.15) pulls ab low,
+  so the keeper sets a and OUT reads power-down. Once VDDL passes the
+  threshold of MFS3, sense stays below 30 mV and MFS4 is off, and in
+  power-down (a high) the pull-up is off. Its driver MPD1, off in power-down,
+  is 1 um long (2/1, from 1/0.35). In the sign-off benches the rising delay
+  is at most 3.26 ns (ss_cold), the falling delay 2.90 ns (ss_cold), the skew
+  at 1.2 V 13.95 % (sf_cold), low_vddl_errors is 0 bits at tt, VDDL 0.6 V and
+  1 MHz, startup_errors 0 at tt, and the power-down current at ff_hot 0.238 uA
+  (0.113 uA of it from VDDL, from 0.364 uA). Kept.

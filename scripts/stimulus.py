@@ -15,9 +15,9 @@ GENERATOR = "scripts/stimulus.py"
 
 
 def benches():
-    yield "march", [patterns.march(pattern) for pattern in (0, 1, 2)]
+    yield "march", [patterns.march(pattern) for pattern in (0, 1, 2)], None
     for name, build in patterns.SEQUENCES.items():
-        yield name, [build()]
+        yield name, [build()], patterns.startup_schedule() if name == "startup" else None
 
 
 def main():
@@ -28,9 +28,9 @@ def main():
     arguments = parser.parse_args()
 
     stale = []
-    for name, sequences in benches():
+    for name, sequences, cycles in benches():
         path = os.path.join(arguments.out, f"{name}_stim.spice")
-        text = stimulus.deck_text(sequences, GENERATOR)
+        text = stimulus.deck_text(sequences, GENERATOR, cycles=cycles)
         if arguments.check:
             try:
                 with open(path) as handle:

@@ -170,8 +170,9 @@ def test_startup_clean():
     assert result["errors"] == 0
 
 
-def test_startup_header_on_without_vddl():
-    sequence, columns = startup_waves(hdr_on_high_at=patterns.sample_time(100, PERIOD))
+@pytest.mark.parametrize("cycle", [patterns.STARTUP_VDDH_OFF - 2, patterns.STARTUP_VDDL_ON - 2])
+def test_startup_header_on_without_vddl(cycle):
+    sequence, columns = startup_waves(hdr_on_high_at=patterns.sample_time(cycle, PERIOD))
     result = check.figures("startup", sequence, columns, PERIOD, SUPPLY, vdd=1.8)
     assert result["errors"] == 1
 
