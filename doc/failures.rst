@@ -237,8 +237,9 @@ Fix
   so the keeper sets a and OUT reads power-down. Once VDDL passes the
   threshold of MFS3, sense stays below 30 mV and MFS4 is off, and in
   power-down (a high) the pull-up is off. Its driver MPD1, off in power-down,
-  is 1 um long (2/1, from 1/0.35). In the sign-off benches the rising delay
-  is at most 3.26 ns (ss_cold), the falling delay 2.90 ns (ss_cold), the skew
-  at 1.2 V 13.95 % (sf_cold), low_vddl_errors is 0 bits at tt, VDDL 0.6 V and
-  1 MHz, startup_errors 0 at tt, and the power-down current at ff_hot 0.238 uA
-  (0.113 uA of it from VDDL, from 0.364 uA). Kept.
+  is 1 um long (2/1, from 1/0.35). On the schematic the shifter bench gives
+  at most 3.26 ns rising and 2.90 ns falling (both ss_cold) and 14.0 % of
+  skew at 1.2 V (sf_cold). The extracted bank gives 5.45 ns, 4.59 ns (both
+  ss_cold) and 9.1 % (ff_hot). low_vddl_errors is 0 bits at tt, VDDL 0.6 V
+  and 1 MHz, startup_errors 0 at tt, and the power-down current at ff_hot
+  0.238 uA, 0.113 uA of it from VDDL (0.364 uA before). Kept.

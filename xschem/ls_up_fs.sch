@@ -6,158 +6,287 @@ S {}
 E {}
 T {--------------------------------------------------------
 ls_up_fs.sch  fail-safe up-shifter for PD
---------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -480 0 0 {name=p1 lab=IN}
-C {opin.sym} -400 -450 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=VDDL}
-C {iopin.sym} -400 -390 0 0 {name=p4 lab=VDDH}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=VSS}
-T {With VDDL at 0 V both pull-downs are off and MFS2 pulls a high, so OUT reads power-down.} -400 -220 0 0 0.25 0.25 {}
-T {Input drivers} -400 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD1 W=1.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDL}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=d1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDL}
-T {drives MN2 gate, 1 um} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=MND1 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=d1}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
-T {drives MN2 gate, 1 um} 320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPD2 W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=VDDL}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=d1}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=d2}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VDDL}
-T {drives MN1 gate, 1.5x for lvt PMOS} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=MND2 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=d2}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=d1}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-T {drives MN1 gate, 1 um} 1040 50 0 0 0.2 0.2 {}
-T {Mirror} -400 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MN1 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l17 lab=y}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 20 430 0 1 {name=l19 lab=x}
-C {lab_pin.sym} 20 400 0 1 {name=l20 lab=VSS}
-T {lvt, 2/0.35 pulls y under 0.4 V at ss 0 C, VDDL 0.8 V} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 370 0 1 {name=l21 lab=x}
-C {lab_pin.sym} 340 400 0 0 {name=l22 lab=ob}
-C {lab_pin.sym} 380 430 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 380 400 0 1 {name=l24 lab=VSS}
-T {cut device, off once ob falls, so no static current} 320 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 400 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 740 370 0 1 {name=l25 lab=VDDH}
-C {lab_pin.sym} 700 400 0 0 {name=l26 lab=y}
-C {lab_pin.sym} 740 430 0 1 {name=l27 lab=y}
-C {lab_pin.sym} 740 400 0 1 {name=l28 lab=VDDH}
-T {mirror input diode, hvt min size so y swings low} 680 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 400 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1100 370 0 1 {name=l29 lab=VDDH}
-C {lab_pin.sym} 1060 400 0 0 {name=l30 lab=y}
-C {lab_pin.sym} 1100 430 0 1 {name=l31 lab=a}
-C {lab_pin.sym} 1100 400 0 1 {name=l32 lab=VDDH}
-T {mirror output, 5x MP1 for the rising edge, hvt for leakage} 1040 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=MD W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 1 {name=l33 lab=a}
-C {lab_pin.sym} 1420 400 0 0 {name=l34 lab=y}
-C {lab_pin.sym} 1460 430 0 1 {name=l35 lab=y}
-C {lab_pin.sym} 1460 400 0 1 {name=l36 lab=VDDH}
-T {diode a to y, holds MP2 off while a is high} 1400 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 400 0 0 {name=MPY W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l37 lab=VDDH}
-C {lab_pin.sym} 1780 400 0 0 {name=l38 lab=a}
-C {lab_pin.sym} 1820 430 0 1 {name=l39 lab=y}
-C {lab_pin.sym} 1820 400 0 1 {name=l40 lab=VDDH}
-T {weak y reset while a is low, long so MN1 wins} 1760 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 400 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2180 370 0 1 {name=l41 lab=a}
-C {lab_pin.sym} 2140 400 0 0 {name=l42 lab=d1}
-C {lab_pin.sym} 2180 430 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 2180 400 0 1 {name=l44 lab=VSS}
-T {lvt, 2/0.15 pulls a down through MK and MP2} 2120 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 400 0 0 {name=MK W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 370 0 1 {name=l45 lab=VDDH}
-C {lab_pin.sym} 2500 400 0 0 {name=l46 lab=ab}
-C {lab_pin.sym} 2540 430 0 1 {name=l47 lab=a}
-C {lab_pin.sym} 2540 400 0 1 {name=l48 lab=VDDH}
-T {weak keeper, long so MN2 overpowers it at ss} 2480 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2880 400 0 0 {name=MFS1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2900 370 0 1 {name=l49 lab=VDDH}
-C {lab_pin.sym} 2860 400 0 0 {name=l50 lab=fs}
-C {lab_pin.sym} 2900 430 0 1 {name=l51 lab=fs}
-C {lab_pin.sym} 2900 400 0 1 {name=l52 lab=VDDH}
-T {diode drop keeps MFS2 off with VDDL up} 2840 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3240 400 0 0 {name=MFS2 W=0.42 L=2.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 3260 370 0 1 {name=l53 lab=fs}
-C {lab_pin.sym} 3220 400 0 0 {name=l54 lab=VDDL}
-C {lab_pin.sym} 3260 430 0 1 {name=l55 lab=a}
-C {lab_pin.sym} 3260 400 0 1 {name=l56 lab=VDDH}
-T {weak fail-safe pull-up, on only without VDDL} 3200 450 0 0 0.2 0.2 {}
-T {Balancing inverters} -400 640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l57 lab=VDDH}
-C {lab_pin.sym} -20 800 0 0 {name=l58 lab=a}
-C {lab_pin.sym} 20 830 0 1 {name=l59 lab=ab}
-C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VDDH}
-T {balancing inverter, hvt for leakage} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 770 0 1 {name=l61 lab=ab}
-C {lab_pin.sym} 340 800 0 0 {name=l62 lab=a}
-C {lab_pin.sym} 380 830 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 380 800 0 1 {name=l64 lab=VSS}
-T {balancing inverter, min size} 320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 800 0 0 {name=MPI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 740 770 0 1 {name=l65 lab=VDDH}
-C {lab_pin.sym} 700 800 0 0 {name=l66 lab=ab}
-C {lab_pin.sym} 740 830 0 1 {name=l67 lab=c}
-C {lab_pin.sym} 740 800 0 1 {name=l68 lab=VDDH}
-T {balancing inverter, hvt for leakage} 680 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 800 0 0 {name=MNI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 770 0 1 {name=l69 lab=c}
-C {lab_pin.sym} 1060 800 0 0 {name=l70 lab=ab}
-C {lab_pin.sym} 1100 830 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1100 800 0 1 {name=l72 lab=VSS}
-T {balancing inverter, min size} 1040 850 0 0 0.2 0.2 {}
-T {OR output stage} -400 1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MPO1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l73 lab=VDDH}
-C {lab_pin.sym} -20 1200 0 0 {name=l74 lab=c}
-C {lab_pin.sym} 20 1230 0 1 {name=l75 lab=o1}
-C {lab_pin.sym} 20 1200 0 1 {name=l76 lab=VDDH}
-T {NOR stack, 4x for two in series} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1200 0 0 {name=MPO2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 380 1170 0 1 {name=l77 lab=o1}
-C {lab_pin.sym} 340 1200 0 0 {name=l78 lab=a}
-C {lab_pin.sym} 380 1230 0 1 {name=l79 lab=ob}
-C {lab_pin.sym} 380 1200 0 1 {name=l80 lab=VDDH}
-T {NOR stack, 4x for two in series} 320 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=MNO1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 1 {name=l81 lab=ob}
-C {lab_pin.sym} 700 1200 0 0 {name=l82 lab=a}
-C {lab_pin.sym} 740 1230 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 740 1200 0 1 {name=l84 lab=VSS}
-T {NOR pull-down, min size} 680 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1200 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 1 {name=l85 lab=ob}
-C {lab_pin.sym} 1060 1200 0 0 {name=l86 lab=c}
-C {lab_pin.sym} 1100 1230 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1100 1200 0 1 {name=l88 lab=VSS}
-T {NOR pull-down, min size} 1040 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 1200 0 0 {name=MPO3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l89 lab=VDDH}
-C {lab_pin.sym} 1420 1200 0 0 {name=l90 lab=ob}
-C {lab_pin.sym} 1460 1230 0 1 {name=l91 lab=OUT}
-C {lab_pin.sym} 1460 1200 0 1 {name=l92 lab=VDDH}
-T {drives about 30 fF of flop clock pins} 1400 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MNO3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 1 {name=l93 lab=OUT}
-C {lab_pin.sym} 1780 1200 0 0 {name=l94 lab=ob}
-C {lab_pin.sym} 1820 1230 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1820 1200 0 1 {name=l96 lab=VSS}
-T {drives about 30 fF of flop clock pins} 1760 1250 0 0 0.2 0.2 {}
+--------------------------------------------------------} 40 -560 0 0 0.3 0.3 {}
+C {ipin.sym} 300 0 0 0 {name=p1 lab=IN}
+C {opin.sym} 2840 0 0 0 {name=p2 lab=OUT}
+C {iopin.sym} 40 -320 0 1 {name=p3 lab=VDDL}
+C {iopin.sym} 900 -320 0 1 {name=p4 lab=VDDH}
+C {iopin.sym} 40 320 0 1 {name=p5 lab=VSS}
+T {VDDL input drivers} 40 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -180 0 0 {name=MPD1 W=2.0 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {off in power-down, 1 um long} 450 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 180 0 0 {name=MND1 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {d1 fall} 450 216 0 0 0.18 0.18 {}
+N 300 0 400 0 {}
+N 400 -180 400 0 {}
+N 400 0 400 180 {}
+N 440 -150 440 -90 {}
+N 440 -90 440 0 {}
+N 440 0 440 150 {}
+N 440 -210 440 -320 {}
+N 440 -180 460 -180 {}
+N 460 -180 460 -320 {}
+N 440 210 440 320 {}
+N 440 180 460 180 {}
+N 460 180 460 320 {}
+C {lab_wire.sym} 520 -90 0 0 {name=l1 sig_type=std_logic lab=d1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MPD2 W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {drives MN1 gate, on in power-down} 630 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 180 0 0 {name=MND2 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {drives MN1 gate} 630 216 0 0 0.18 0.18 {}
+N 440 -90 560 -90 {}
+N 580 -180 560 -180 {}
+N 560 -180 560 -90 {}
+N 560 -90 560 180 {}
+N 560 180 580 180 {}
+N 620 -150 620 0 {}
+N 620 0 620 150 {}
+N 620 -210 620 -320 {}
+N 620 -180 640 -180 {}
+N 640 -180 640 -320 {}
+N 620 210 620 320 {}
+N 620 180 640 180 {}
+N 640 180 640 320 {}
+C {lab_wire.sym} 760 0 0 0 {name=l2 sig_type=std_logic lab=d2}
+N 620 0 1200 0 {}
+T {Modified Wilson current mirror} 900 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -200 0 0 {name=MPY W=0.42 L=3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {y reset while a is low, weak} 990 -164 0 0 0.18 0.18 {}
+C {lab_pin.sym} 940 -200 0 0 {name=l3 sig_type=std_logic lab=a}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 -200 0 1 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {mirror input diode} 1230 -164 0 1 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1480 -200 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {mirror output, 5x MP1} 1510 -164 0 0 0.18 0.18 {}
+N 1280 -200 1340 -200 {}
+N 1340 -200 1460 -200 {}
+N 1340 -200 1340 -120 {}
+N 980 -170 980 -120 {}
+N 980 -120 1240 -120 {}
+N 1240 -170 1240 -120 {}
+N 1240 -120 1340 -120 {}
+C {lab_wire.sym} 1100 -120 0 0 {name=l4 sig_type=std_logic lab=y}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 0 0 0 {name=MN1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pull-down, sets the rise at low VDDL} 1000 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 100 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cut device, off once ob falls} 1000 140 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1200 100 0 0 {name=l5 sig_type=std_logic lab=ob}
+N 1240 -120 1240 -30 {}
+N 1240 30 1240 70 {}
+C {lab_wire.sym} 1240 50 0 1 {name=l6 sig_type=std_logic lab=x}
+N 1240 0 1260 0 {}
+N 1260 0 1260 100 {}
+N 1240 100 1260 100 {}
+N 1260 100 1260 320 {}
+N 1240 130 1240 320 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -40 0 0 {name=MD W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode from a to y,} 1410 30 0 0 0.18 0.18 {}
+T {holds MP2 off while a is high} 1410 48 0 0 0.18 0.18 {}
+N 1340 -120 1340 -40 {}
+N 1340 -40 1360 -40 {}
+N 1340 -40 1340 10 {}
+N 1340 10 1400 10 {}
+N 1400 10 1400 -10 {}
+N 1400 -40 1420 -40 {}
+C {lab_pin.sym} 1420 -40 0 1 {name=l7 sig_type=std_logic lab=VDDH}
+N 1400 -70 1400 -100 {}
+N 1400 -100 1500 -100 {}
+N 1500 -170 1500 -140 {}
+N 1500 -140 1500 -100 {}
+N 1500 -100 1500 20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 100 0 0 {name=MN2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pull-down, sets the fall at low VDDL} 1510 150 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1460 100 0 0 {name=l8 sig_type=std_logic lab=d1}
+N 1500 20 1500 70 {}
+N 1500 130 1500 320 {}
+N 1500 100 1520 100 {}
+N 1520 100 1520 320 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 1 {name=MK W=0.42 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak keeper, long so MN2 wins} 1770 -164 0 1 0.18 0.18 {}
+C {lab_pin.sym} 1820 -200 0 1 {name=l9 sig_type=std_logic lab=ab}
+N 1780 -170 1780 -140 {}
+N 1780 -140 1500 -140 {}
+N 1780 -230 1780 -320 {}
+N 1780 -200 1760 -200 {}
+N 1760 -200 1760 -320 {}
+N 980 -230 980 -320 {}
+N 980 -200 1000 -200 {}
+N 1000 -200 1000 -320 {}
+N 1240 -230 1240 -320 {}
+N 1240 -200 1220 -200 {}
+N 1220 -200 1220 -320 {}
+N 1500 -230 1500 -320 {}
+N 1500 -200 1520 -200 {}
+N 1520 -200 1520 -320 {}
+C {lab_wire.sym} 1640 20 0 0 {name=l10 sig_type=std_logic lab=a}
+N 1500 20 1880 20 {}
+T {Fail-safe} 1160 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 540 0 0 {name=MFS1 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {weak pull-up, on while a is low} 1420 548 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 640 0 0 {name=MFS2 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {in series with MFS1, 1.3 uA at most while a is low} 1290 676 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 800 0 0 {name=MFS3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {senses VDDL, on above its threshold} 1290 836 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 720 0 0 {name=MFS4 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pulls ab low while VDDL is absent} 1470 756 0 0 0.18 0.18 {}
+N 1240 540 1220 540 {}
+N 1220 540 1220 590 {}
+N 1220 590 1220 640 {}
+N 1220 640 1240 640 {}
+N 1180 590 1220 590 {}
+C {lab_pin.sym} 1180 590 0 0 {name=l11 sig_type=std_logic lab=a}
+N 1280 570 1280 610 {}
+C {lab_wire.sym} 1280 590 0 1 {name=l12 sig_type=std_logic lab=pull_mid}
+N 1280 510 1280 460 {}
+N 1280 540 1300 540 {}
+N 1300 540 1300 460 {}
+N 1280 640 1300 640 {}
+N 1300 640 1300 540 {}
+N 1280 670 1280 720 {}
+N 1280 720 1280 770 {}
+N 1280 720 1420 720 {}
+N 1420 720 1420 720 {}
+C {lab_wire.sym} 1340 720 0 0 {name=l13 sig_type=std_logic lab=sense}
+N 1200 800 1240 800 {}
+C {lab_pin.sym} 1200 800 0 0 {name=l14 sig_type=std_logic lab=VDDL}
+N 1280 830 1280 900 {}
+N 1280 800 1300 800 {}
+N 1300 800 1300 900 {}
+N 1460 690 1460 620 {}
+C {lab_pin.sym} 1460 620 0 1 {name=l15 sig_type=std_logic lab=ab}
+N 1460 750 1460 900 {}
+N 1460 720 1480 720 {}
+N 1480 720 1480 900 {}
+N 1160 460 1280 460 {}
+N 1280 460 1300 460 {}
+C {lab_pin.sym} 1160 460 0 0 {name=l16 sig_type=std_logic lab=VDDH}
+N 1160 900 1280 900 {}
+N 1280 900 1300 900 {}
+N 1300 900 1460 900 {}
+N 1460 900 1480 900 {}
+C {lab_pin.sym} 1160 900 0 0 {name=l17 sig_type=std_logic lab=VSS}
+T {Balancing inverters} 1860 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 -200 0 0 {name=MPI1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {1.5x with MNI2 for the skew at 1.2 V} 1930 -164 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 1930 236 0 0 0.18 0.18 {}
+N 1880 -200 1880 20 {}
+N 1880 20 1880 200 {}
+N 1920 -170 1920 0 {}
+N 1920 0 1920 170 {}
+N 1920 0 2080 0 {}
+C {lab_wire.sym} 2000 0 0 0 {name=l18 sig_type=std_logic lab=ab}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -200 0 0 {name=MPI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt for leakage} 2130 -164 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNI2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2x with MPI1 for the skew at 1.2 V} 2130 236 0 0 0.18 0.18 {}
+N 2080 -200 2080 -200 {}
+N 2080 -200 2080 0 {}
+N 2080 0 2080 200 {}
+N 2080 200 2080 200 {}
+N 2120 -170 2120 0 {}
+N 2120 0 2120 170 {}
+N 1920 -230 1920 -320 {}
+N 1920 -200 1940 -200 {}
+N 1940 -200 1940 -320 {}
+N 2120 -230 2120 -320 {}
+N 2120 -200 2140 -200 {}
+N 2140 -200 2140 -320 {}
+N 1920 230 1920 320 {}
+N 1920 200 1940 200 {}
+N 1940 200 1940 320 {}
+N 2120 230 2120 320 {}
+N 2120 200 2140 200 {}
+N 2140 200 2140 320 {}
+T {OR output stage} 2260 -420 0 0 0.3 0.3 {}
+N 2120 0 2260 0 {}
+C {lab_wire.sym} 2200 0 0 0 {name=l19 sig_type=std_logic lab=c}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2380 -230 0 0 {name=MPO1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {NOR stack, two in series} 2410 -194 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2380 -130 0 0 {name=MPO2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {NOR stack, two in series} 2410 -94 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 150 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NOR pull-down} 2310 200 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 150 0 0 {name=MNO1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NOR pull-down} 2530 200 0 0 0.18 0.18 {}
+N 2360 -230 2260 -230 {}
+N 2260 -230 2260 0 {}
+N 2260 0 2260 150 {}
+N 2260 150 2260 150 {}
+C {lab_pin.sym} 2360 -130 0 0 {name=l20 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2480 150 0 0 {name=l21 sig_type=std_logic lab=a}
+N 2400 -200 2400 -160 {}
+C {lab_wire.sym} 2400 -180 0 1 {name=l22 sig_type=std_logic lab=o1}
+N 2400 -130 2420 -130 {}
+N 2420 -130 2420 -230 {}
+N 2400 -100 2400 60 {}
+N 2300 120 2300 60 {}
+N 2300 60 2400 60 {}
+N 2400 60 2520 60 {}
+N 2520 60 2520 120 {}
+N 2520 60 2640 60 {}
+C {lab_wire.sym} 2580 60 0 0 {name=l23 sig_type=std_logic lab=ob}
+N 2400 -260 2400 -320 {}
+N 2400 -230 2420 -230 {}
+N 2420 -230 2420 -320 {}
+N 2300 180 2300 320 {}
+N 2300 150 2320 150 {}
+N 2320 150 2320 320 {}
+N 2520 180 2520 320 {}
+N 2520 150 2540 150 {}
+N 2540 150 2540 320 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2680 -180 0 0 {name=MPO3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {drives about 30 fF} 2710 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 180 0 0 {name=MNO3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives about 30 fF} 2710 216 0 0 0.18 0.18 {}
+N 2660 -180 2640 -180 {}
+N 2640 -180 2640 60 {}
+N 2640 60 2640 180 {}
+N 2640 180 2660 180 {}
+N 2700 -150 2700 0 {}
+N 2700 0 2700 150 {}
+N 2700 0 2840 0 {}
+N 2700 -210 2700 -320 {}
+N 2700 -180 2720 -180 {}
+N 2720 -180 2720 -320 {}
+N 2700 210 2700 320 {}
+N 2700 180 2720 180 {}
+N 2720 180 2720 320 {}
+N 40 -320 440 -320 {}
+N 440 -320 460 -320 {}
+N 460 -320 620 -320 {}
+N 620 -320 640 -320 {}
+N 900 -320 980 -320 {}
+N 980 -320 1000 -320 {}
+N 1000 -320 1220 -320 {}
+N 1220 -320 1240 -320 {}
+N 1240 -320 1500 -320 {}
+N 1500 -320 1520 -320 {}
+N 1520 -320 1760 -320 {}
+N 1760 -320 1780 -320 {}
+N 1780 -320 1920 -320 {}
+N 1920 -320 1940 -320 {}
+N 1940 -320 2120 -320 {}
+N 2120 -320 2140 -320 {}
+N 2140 -320 2400 -320 {}
+N 2400 -320 2420 -320 {}
+N 2420 -320 2700 -320 {}
+N 2700 -320 2720 -320 {}
+N 40 320 440 320 {}
+N 440 320 460 320 {}
+N 460 320 620 320 {}
+N 620 320 640 320 {}
+N 640 320 1240 320 {}
+N 1240 320 1260 320 {}
+N 1260 320 1500 320 {}
+N 1500 320 1520 320 {}
+N 1520 320 1920 320 {}
+N 1920 320 1940 320 {}
+N 1940 320 2120 320 {}
+N 2120 320 2140 320 {}
+N 2140 320 2300 320 {}
+N 2300 320 2320 320 {}
+N 2320 320 2520 320 {}
+N 2520 320 2540 320 {}
+N 2540 320 2700 320 {}
+N 2700 320 2720 320 {}
+T {Without VDDL, MFS3 is off, sense rises through MFS1 and MFS2, and MFS4 forces OUT high (power-down).} 40 1000 0 0 0.25 0.25 {}
