@@ -93,8 +93,10 @@ CROSSINGS  := crossings/crossings.toml
 CROSS_OUT  := build/crossings
 
 crossings: netlist seq layout
-	signoff sim $(CROSSINGS) shifter snm saoffset column writemargin wake --out $(CROSS_OUT)
-	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT)/spec/values.csv -o doc/crossings_table.rst
+	signoff sim $(CROSSINGS) shifter snm saoffset column writemargin --out $(CROSS_OUT)/blocks
+	signoff sim $(CROSSINGS) wake --out $(CROSS_OUT)/macro
+	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT)/blocks/spec/values.csv \
+	    $(CROSS_OUT)/macro/spec/values.csv -o doc/crossings_table.rst
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -103,10 +105,14 @@ crossings: netlist seq layout
 test: netlist seq layout
 	$(PYTHON) -m pytest -q tests
 
-# the drawn bank first, since its run is short
+# The drawn bank's run is short, so it goes beside the macro's and its log is
+# printed once both have ended. Either verdict failing fails the check.
 check: test
-	signoff run $(BANK)
-	signoff run $(CONFIG)
+	signoff run $(BANK) > build/bank_signoff.log 2>&1 & bank=$$!; \
+	signoff run $(CONFIG); macro=$$?; \
+	wait $$bank; status=$$?; \
+	cat build/bank_signoff.log; \
+	test $$macro -eq 0 && test $$status -eq 0
 
 clean:
 	rm -rf build

@@ -107,6 +107,64 @@ signoff/pending.
      - snm at every process corner at 0 and 70 C, 30 samples each. The run
        with other seeds is open.
 
+   * - R11
+     - high
+     - CI took 98 of its 120 minutes (683 CPU-minutes of benches) before
+       the drawn bank, the mismatch benches and the faults were added.
+     - Whole-macro benches except pdcurrent raise trtol to 20 and bypass idle
+       devices, and their stimulus forces 50 ps steps for 25 ns around each
+       header turn-on (design failures, section 9). The start-up bench is
+       99.5 cycles long instead of 285. ``make`` runs one typical march.
+     - The run-time table in section 2 and the ``ci_time`` row of the open
+       items until CI is at most 60 minutes.
+   * - R12
+     - medium
+     - The leaf schematics were grids of devices joined by labels, so the
+       shifter's mirror, diode device and OR stage could not be read.
+     - ls_up, ls_up_fs and ls_down are drawn as wired circuits, pull-ups
+       above pull-downs and the mirror pair side by side. Their netlists
+       were compared with the earlier ones, device by device, after sorting.
+     - The schematics and doc/ls_up_schematic.png. The other leaf cells are
+       not redrawn yet.
+   * - R13
+     - medium
+     - The start-up bench never ramped VDDH from 0 V with VDDL absent, and
+       its 20 us hold with VDDL absent cost 116 CPU-minutes.
+     - VDDH is up with VDDL absent from t = 0 (sequencer flops started in
+       RUN), is cut and ramped again from 0 V with VDDL still absent for
+       2.5 us, then VDDL comes up and PD is released; then both supplies
+       are cut and come back VDDL first.
+     - startup at every corner counts hdr_on high or iso low without VDDL,
+       READY high in power-down and READY late, and prints ``failsafe_ns``,
+       PD_H at 90 % of VDDH less VDDH at 90 % as it ramps.
+   * - R14
+     - medium
+     - Both up-shifters stopped at VDDL 0.6 V at tt, and the fail-safe of
+       ls_up_fs held power-down whenever VDDL was low.
+     - Three recorded attempts (design failures, sections 10 to 12). The
+       mirror keepers are 3 um long, the lvt pull-downs 3/0.15, and the
+       fail-safe senses VDDL with an lvt device that is off once VDDL passes
+       its threshold.
+     - lowv at tt (low_vddl_errors), shifter at every corner, startup.
+   * - R15
+     - low
+     - The skew at VDDL 1.2 V stood at 14.0 % at ff_hot before extraction
+       added wire load to the outputs.
+     - The drawn bank keeps the two balancing inverters side by side with
+       wires of equal length, and the shifter bench of the macro simulates
+       the extracted bank.
+     - shifter_skew_pct on the extracted bank at every corner.
+   * - R16
+     - high
+     - Only the bitcell's read SNM had a mismatch run, so an offset larger
+       than the split would have passed.
+     - Fixed-seed 30-sample runs at every corner of the sense amplifier's
+       offset, a column slice read against 15 cells of the opposite value,
+       the bitcell's write margin, and the shifter delay at ss_cold.
+     - saoffset (sa_offset_sigma_mv), column (read_errors, split_mv),
+       writemargin (write_margin_mv), shifter (shifter_mismatch_delay_ns).
+       The split against the offset is in section 3.
+
 2 Run time
 ==========
 

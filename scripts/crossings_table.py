@@ -65,19 +65,21 @@ def rst(lines, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv written by signoff sim")
+    parser.add_argument("values", nargs="+", help="values.csv files written by signoff sim")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--config", default=CONFIG)
     arguments = parser.parse_args()
     try:
-        with open(arguments.values, newline="") as handle:
-            records = list(csv.DictReader(handle))
+        records = []
+        for path in arguments.values:
+            with open(path, newline="") as handle:
+                records += list(csv.DictReader(handle))
         lines = table(records, limits(arguments.config))
     except (OSError, KeyError, ValueError) as error:
         print(f"crossings table: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:
-        handle.write(rst(lines, arguments.values))
+        handle.write(rst(lines, " and ".join(arguments.values)))
     return 0
 
 
