@@ -1,3 +1,4 @@
+bitcell read static noise margin testbench
 * ----------------------------------------------------------------------------
 * snm.sp  read static noise margin of one bitcell
 * ----------------------------------------------------------------------------

@@ -20,11 +20,6 @@ dahram startup bench
 .ic v(xdut.hdr_on)={vdd} v(xdut.ready_h)={vdd}
 
 .csparam tmax={tclk/10}
-
-* Steps grow as at the default reltol, and idle devices are bypassed. The
-* stimulus forces 50 ps steps while the header turns on, where longer steps
-* flip bitcells (design failures, sections 6 and 9).
-.options trtol=20 bypass=1
 .csparam vfull={vdd}
 
 .control

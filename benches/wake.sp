@@ -21,11 +21,6 @@ dahram wake bench
 
 .csparam tmax={tclk/20}
 
-* Steps grow as at the default reltol, and idle devices are bypassed. The
-* stimulus forces 50 ps steps while the header turns on, where longer steps
-* flip bitcells (design failures, sections 6 and 9).
-.options trtol=20 bypass=1
-
 .control
 set wr_singlescale
 set wr_vecnames

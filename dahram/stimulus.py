@@ -9,12 +9,6 @@ PINS = ["PD", "WE", "A4", "A3", "A2", "A1", "A0",
 
 EDGE = 1e-9
 
-# fine steps forced around each header turn-on, from 1 ns before the rising
-# edge that starts WAKE to 24 ns after it
-WAKE_START = -1e-9
-WAKE_STOP = 24e-9
-WAKE_STEP = 50e-12
-
 
 def pin_value(cycle, pin):
     if pin == "PD":
@@ -79,20 +73,6 @@ def preload(sequences, path, supply, selector):
     return "\n".join(lines)
 
 
-def wake_breakpoints(sequences):
-    """Constant PWL sources whose corners force short steps while the header turns on."""
-    releases = sorted({release for sequence in sequences for release in sequence.releases()})
-    count = round((WAKE_STOP - WAKE_START) / WAKE_STEP)
-    points = [f"{index * WAKE_STEP:.4g} 0" for index in range(count + 1)]
-    lines = []
-    for number, release in enumerate(releases):
-        lines.append(f"vwake{number} wake{number} 0 pwl(")
-        for chunk in range(0, len(points), 10):
-            lines.append("+ " + " ".join(points[chunk:chunk + 10]))
-        lines.append(f"+ ) td={{{release + 0.5}*tclk{WAKE_START:+.4g}}}")
-    return "\n".join(lines)
-
-
 def stop(sequences, selector):
     if len(sequences) == 1:
         return f"{{{len(sequences[0]) + 0.5}*tclk}}"
@@ -113,9 +93,5 @@ def deck_text(sequences, generator, selector="p", array_path="xdut.xarray", cycl
     for pin in PINS:
         out.append(pwl_source(sequences, pin, "vl", selector))
     out.append("")
-    wakes = wake_breakpoints(sequences)
-    if wakes:
-        out.append(wakes)
-        out.append("")
     out.append(preload(sequences, array_path, "vdd", selector))
     return "\n".join(out) + "\n"

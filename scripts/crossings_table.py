@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 
@@ -36,7 +37,7 @@ def table(records, rows):
     for record in records:
         if record["row"] not in rows:
             raise ValueError(f"row {record['row']} is not in {CONFIG}")
-        place = record["where"].split(",")[0].strip()
+        place = re.sub(r" sample \d+$", "", record["where"].split(",")[0].strip())
         grouped.setdefault((record["row"], place), []).append(float(record["value"]))
     if not grouped:
         raise ValueError("no figures to tabulate")

@@ -37,6 +37,11 @@ def test_worst_of_a_min_row_in_either_order(values):
     assert lines == [("margin", "at least 100", "ff_cold", "90 mV", "missed (stretch)")]
 
 
+def test_samples_of_one_corner_are_one_line():
+    records = [record("delay", f"ss_hot sample {index}", value) for index, value in ((1, 4.0), (2, 9.0))]
+    assert crossings_table.table(records, ROWS) == [("delay", "at most 15", "ss_hot", "9 ns", "met")]
+
+
 def test_met_row():
     lines = crossings_table.table([record("delay", "fs_cold", 7.5)], ROWS)
     assert lines[0][-1] == "met"

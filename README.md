@@ -92,27 +92,32 @@ switch at VDDL 0.6 V, so the macro never leaves power-down.
 
 ## 4 Use
 
-Two commands build and check the macro:
+The commands below build and check the macro.
 
-| Command      | What it does                                                              |
-|--------------|---------------------------------------------------------------------------|
-| `make`       | netlists every leaf cell, synthesises the sequencer and runs the typical march |
-| `make check` | the project's tests, then `signoff run signoff/dahram.toml`, as CI runs it |
+| Command          | What it does                                                                 |
+|------------------|------------------------------------------------------------------------------|
+| `make`           | netlists every leaf cell, synthesises the sequencer, draws the shifter bank and runs one typical march (the checkerboard, pattern 1, at VDDL 0.8 V) |
+| `make layout`    | draws the shifter bank with `layout/ls_bank.tcl` into build/layout          |
+| `make check`     | the project's tests, then `signoff run` on signoff/ls_bank.toml and signoff/dahram.toml side by side, as CI runs it |
+| `make crossings` | the short benches at the crossings of the ranges, outside CI, into doc/crossings_table.rst |
 
-`.ci/run` installs what CI needs and calls `make check`.
+`.ci/run` installs what CI needs and calls `make check`. `make check` runs all
+17 march runs of the sign-off, where `make` runs one.
 
 ## 5 Tools
 
 The flow needs the tools below, all on the machine image.
 
-| Tool       | Use                                                        |
-|------------|------------------------------------------------------------|
-| `signoff`  | the project's sign-off, which runs every bench and judges every row |
-| xschem     | netlists the leaf cells                                    |
-| Yosys      | synthesises the sequencer to sky130_fd_sc_hd cells         |
-| ngspice    | every bench                                                |
-| Python 3, pytest | stimulus, waveform checks and their tests            |
-| SKY130 PDK | device models and sky130_fd_sc_hd cells under $PDK_ROOT    |
+| Tool             | Use                                                              |
+|------------------|------------------------------------------------------------------|
+| `signoff`        | the project's sign-off, which runs every bench and judges every row, DRC and LVS |
+| xschem           | netlists the leaf cells                                          |
+| Yosys            | synthesises the sequencer to sky130_fd_sc_hd cells               |
+| Magic            | draws the shifter bank; with Netgen, extraction and LVS in the sign-off |
+| KLayout          | the kit's DRC deck in the sign-off, and the layout plot          |
+| ngspice          | every bench                                                      |
+| Python 3, pytest | stimulus, waveform checks and their tests                        |
+| SKY130 PDK       | device models, Magic technology and sky130_fd_sc_hd cells under $PDK_ROOT |
 
 Only the last line of `signoff run`, SIGNOFF PASS, means the macro is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
