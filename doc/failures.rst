@@ -146,26 +146,45 @@ Fix
   Copies of sign-off decks are run with ``SPICE_USERINIT_DIR`` pointing at
   the sign-off run's own start-up folder.
 
-9 A softer header did not allow a looser reltol
-===============================================
+9 Faster simulator settings flipped bitcells
+============================================
 
 Seen
-  With the default reltol of 1e-3, the cut power deck at tt flipped 96
-  cells in one 0.57 ns step at 157.9 ns, while the header charged VDDP. A
-  header whose gate pull-down was 4 um long, so that it turns on over about
-  20 ns, kept every cell in that deck but still flipped 36 cells at ss_cold
-  and 33 at ff_hot in the cut wake deck, all in one 1.27 ns step at 166.5 ns.
+  Four trials to make the whole-macro benches faster all flipped bitcells
+  somewhere, each in a single step in which several cells of unselected
+  rows changed state together.
+
+  1. The default reltol of 1e-3 flipped 96 cells of the cut power deck at
+     tt in one 0.57 ns step at 157.9 ns, while the header charged VDDP.
+  2. A header whose gate pull-down was 4 um long, so that it turns on over
+     about 20 ns, kept every cell of that deck at reltol 1e-3, but the cut
+     wake deck still flipped 36 cells at ss_cold and 33 at ff_hot, all in
+     one 1.27 ns step at 166.5 ns.
+  3. reltol 3e-4 with trtol 20 kept every cell of those decks, but the
+     retention deck at ss_cold read 48 bits wrong, six words whose cells
+     flipped in one step at 162.3 ns, 12 ns after the first header turn-on.
+  4. trtol 20 with bypass, and a PWL source whose corners forced 50 ps
+     steps from 1 ns before to 24 ns after each header turn-on, kept every
+     cell of the retention and wake decks at ss_cold and read no bit wrong
+     in the march at tt, in about 35 % less processor time. In the clean
+     clone CI run of commit 84dd082 the march then read 116 and 80 bits
+     wrong at ss_cold (patterns 1 and 2) and 64 and 40 at sf_cold, while tt
+     and ff_hot read none. A copy of the ss_cold deck cut after 12 writes
+     showed cells of rows not being written flipping 6 ns after a rising
+     edge of a write cycle (rows 0 and 9 at 356.0 ns), and with trtol 20
+     alone it still left 16 cells wrong (rows 1 and 3 at 1056.1 ns). The
+     same copy with the first settings left every cell right.
 
 Cause
-  Numerical, as in section 6. The loose Newton tolerance, not the speed of
-  the edge, lets a long step settle on the other state of the cells.
+  Numerical, as in section 6. While the header charges VDDP, and while a
+  write driver and a wordline move a bitline pair, a long step lets Newton
+  settle on the other state of cells that no wordline selects. A looser
+  reltol, a larger trtol and bypass all lengthen or coarsen those steps,
+  and the speed of the header's edge does not remove the hazard.
 
 Fix
-  The header is unchanged. reltol stays at 3e-4 and trtol is raised to 20,
-  which lets the step grow as far as reltol 1e-3 did while Newton keeps the
-  tighter tolerance. Every cell kept its state in the three decks above with
-  that setting, and the figures of the march and wake decks moved by less
-  than 1 % (design review, run-time table).
+  None of the four is kept. Every bench runs with the first settings (Gear,
+  KLU, reltol 3e-4), and CI time stays open (design review, R11).
 
 10 Up-shifters stuck at VDDL 0.6 V, first attempt
 =================================================
@@ -240,6 +259,25 @@ Fix
   is 1 um long (2/1, from 1/0.35). On the schematic the shifter bench gives
   at most 3.26 ns rising and 2.90 ns falling (both ss_cold) and 14.0 % of
   skew at 1.2 V (sf_cold). The extracted bank gives 5.45 ns, 4.59 ns (both
-  ss_cold) and 9.1 % (ff_hot). low_vddl_errors is 0 bits at tt, VDDL 0.6 V
+  ss_cold) and 9.1 % (ff_hot). With trtol 20 (section 13) low_vddl_errors was 0 bits at tt, VDDL 0.6 V
   and 1 MHz, startup_errors 0 at tt, and the power-down current at ff_hot
   0.238 uA, 0.113 uA of it from VDDL (0.364 uA before). Kept.
+
+13 First writes lost at VDDL 0.6 V
+=================================
+
+Seen
+  In the clean clone CI run of commit 050b02c the low-VDDL bench at tt,
+  VDDL 0.6 V and 1 MHz read words 0 and 3 inverted, 16 bits in all. They
+  are the first two writes after PD is released, and the six accesses after
+  them were right. A run of the same circuit with trtol 20 had read no bit
+  wrong.
+
+Cause
+  Not traced yet. The two results differ only in the simulator's step
+  control, so either the first writes are marginal at 0.6 V or one of the
+  two runs is wrong numerically.
+
+Fix
+  None yet. low_vddl_errors, a stretch row, stands in the open items with
+  this figure.
