@@ -111,12 +111,13 @@ signoff/pending.
      - high
      - CI took 98 of its 120 minutes (683 CPU-minutes of benches) before
        the drawn bank, the mismatch benches and the faults were added.
-     - Whole-macro benches except pdcurrent raise trtol to 20 and bypass idle
-       devices, and their stimulus forces 50 ps steps for 25 ns around each
-       header turn-on (design failures, section 9). The start-up bench is
-       99.5 cycles long instead of 285. ``make`` runs one typical march.
+     - The start-up bench is 99.5 cycles long instead of 285, ``make`` runs
+       one typical march, and the bank's sign-off runs beside the macro's.
+       Four trials of faster simulator settings flipped bitcells (design
+       failures, section 9), so every bench keeps Gear, KLU and reltol
+       3e-4. The limit of 60 minutes is not met.
      - The run-time table in section 2 and the ``ci_time`` row of the open
-       items until CI is at most 60 minutes.
+       items.
    * - R12
      - medium
      - The leaf schematics were grids of devices joined by labels, so the
@@ -168,73 +169,285 @@ signoff/pending.
 2 Run time
 ==========
 
-The table below gives the processor time of one run of each bench at
-ss_cold, as ngspice's ``rusage time`` printed it in the run logs of the CI
-sign-off run of commit 4d6dc54 (schematic netlists, KLU, Gear integration,
-reltol 3e-4). The last columns give the runs of each bench at all corners and
-their processor time together.
+2.1 Benches of the CI run
+-------------------------
+
+The table below gives the processor time of ngspice's analysis in each
+run of the clean clone CI run of commit 050b02c, as ``rusage time`` printed
+it in the run logs (the first settings, the extracted shifter bank in every
+whole-macro bench). Parsing and model set-up, about 13 s a whole-macro run,
+are not in it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 36 16 12 20
+   :widths: 20 12 30 30
 
    * - Bench
-     - Run at ss_cold
-     - CPU minutes
      - Runs
+     - CPU minutes, slowest run at ss_cold
      - CPU minutes, all runs
    * - march
-     - pattern 1, VDDL 0.8 V (pattern 0: 17.5, pattern 2: 27.0)
-     - 27.2
      - 17
-     - 420.4
+     - 34.2
+     - 483.8
    * - startup
-     - both supply orders, 28 us
-     - 34.9
      - 5
-     - 116.2
+     - 20.6
+     - 84.4
    * - retention
-     - 2 us of power-down
-     - 13.1
      - 5
-     - 63.4
+     - 13.0
+     - 63.0
    * - wake
-     - every row read after a collapsed periphery
-     - 10.7
      - 5
-     - 49.2
+     - 8.4
+     - 42.8
    * - power
-     - tt only
-     - (17.6 at tt)
      - 1
-     - 17.6
+     - (not run at ss_cold)
+     - 16.1
    * - pdcurrent
-     - ff_hot only
-     - (4.3 at ff_hot, mean)
      - 2
-     - 8.6
+     - (not run at ss_cold)
+     - 9.3
    * - lowv
-     - tt only
-     - (3.2 at tt)
      - 1
-     - 3.2
+     - (not run at ss_cold)
+     - 11.9
    * - shifter
-     - ls_bank, VDDL 0.8 V
-     - 0.3
-     - 10
-     - 3.4
+     - 40
+     - 0.5
+     - 16.9
    * - snm
-     - one mismatch sample
-     - 0.004
      - 300
+     - 0.0
      - 1.3
+   * - saoffset
+     - 150
+     - 0.0
+     - 0.3
+   * - column
+     - 150
+     - 0.0
+     - 2.0
+   * - writemargin
+     - 150
+     - 0.0
+     - 0.7
 
-The benches took 683 CPU-minutes in all, and the whole ``signoff run`` took
-98 minutes of wall time on 8 cores (687 CPU-minutes of user time for all of
-``.ci/run``). That is 2.9 times the aim of 240 CPU-minutes (30 minutes on 8
-cores). The march alone is 420 CPU-minutes, about 25 s of processor time a
-clock cycle, where the plan had budgeted 3.4 s from a probe that ran with
-bypass and the trapezoidal rule. Gear integration and the tighter reltol,
-which the design failures show to be needed for correct results, cost about
-2 to 4 times the timepoints of the first settings. The aim is not met and
-stays open.
+The benches took 732 CPU-minutes of analysis, and the whole
+``.ci/run`` took 107.7 minutes (6,461 s) of wall time on 8 cores, with
+754 CPU-minutes of user time in all. The march alone took 484 CPU-minutes,
+and one of its runs at ss_cold took 34 CPU-minutes where the first cut's
+took 27. The saoffset figure covers only the last step of each search,
+because ``rusage time`` after a reset counts the last circuit alone. The
+limit of 60 minutes is not met.
+
+2.2 Trials of simulator settings
+--------------------------------
+
+The trials below were run on copies of the sign-off decks of the first cut
+(its netlists, before the shifters were resized), one ngspice process each
+with signoff's own start-up file. Timepoints and Newton iterations come from
+ngspice's ``rusage all`` and repeat exactly. The processor time of the
+transient was taken while other simulations shared the machine, so it can
+be about 20 % high. "First" is Gear, KLU and reltol 3e-4, the settings of
+the first cut, and "fourth" adds trtol 20, bypass and the 50 ps breakpoints
+around each header turn-on (design failures, section 9). The last three
+rows were run on the ss_cold march deck of the clean clone CI run of commit
+84dd082, with the resized shifters and the extracted bank, cut after 12
+writes. A cut deck stops
+early and counts the bitcells whose state differs from the preload, or
+from what the writes before the stop should have left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 11 11 10 18
+
+   * - Deck
+     - Setting
+     - Timepoints
+     - Iterations
+     - CPU s
+     - Figures
+   * - power, tt, cut at 240 ns
+     - first
+     - 456
+     - 2,187
+     - 41
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - reltol 1e-3
+     - 263
+     - 1,551
+     - 25
+     - 96 cells flipped
+   * - power, tt, cut at 240 ns
+     - reltol 5e-4
+     - 371
+     - 1,842
+     - 34
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - reltol 1e-3, header pull-down 4 um long
+     - 268
+     - 1,517
+     - 22
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - trtol 20
+     - 279
+     - 1,656
+     - 21
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - trtol 20, vntol 1e-4, abstol 1e-10
+     - 272
+     - 1,391
+     - 18
+     - no cell flipped
+   * - wake, ss_cold, cut at 1 us
+     - reltol 1e-3, header pull-down 4 um long
+     - 1,929
+     - 11,477
+     - 179
+     - 36 cells flipped
+   * - wake, ff_hot, cut at 1 us
+     - reltol 1e-3, header pull-down 4 um long
+     - 1,950
+     - 10,254
+     - 170
+     - 33 cells flipped
+   * - wake, ss_cold, cut at 1 us
+     - trtol 20
+     - 2,161
+     - 12,367
+     - 152
+     - no cell flipped
+   * - wake, ff_hot, cut at 1 us
+     - trtol 20
+     - 2,221
+     - 11,731
+     - 146
+     - no cell flipped
+   * - wake, ss_cold
+     - first
+     - 7,502
+     - 35,616
+     - 505
+     - 0 errors, READY -43.03 ns
+   * - wake, ss_cold
+     - trtol 20
+     - 4,340
+     - 24,460
+     - 336
+     - 0 errors, READY -43.09 ns
+   * - wake, ss_cold
+     - trtol 20, vntol 1e-4, abstol 1e-10
+     - 4,355
+     - 23,289
+     - 314
+     - 0 errors, READY -43.09 ns
+   * - wake, ss_cold
+     - fourth
+     - 6,499
+     - 31,037
+     - 329
+     - 0 errors, READY -43.08 ns
+   * - retention, ss_cold
+     - first
+     - 11,112
+     - 50,687
+     - 789
+     - 0 errors, READY -43.03 ns
+   * - retention, ss_cold
+     - trtol 20
+     - 6,713
+     - 35,940
+     - 565
+     - 48 errors
+   * - retention, ss_cold
+     - fourth
+     - 10,859
+     - 47,675
+     - 514
+     - 0 errors, READY -43.08 ns
+   * - march, tt, pattern 1
+     - first
+     - 25,937
+     - 120,204
+     - 1,741
+     - 0 bit and hold errors, 6.858 ns
+   * - march, tt, pattern 1
+     - trtol 20
+     - 15,500
+     - 85,749
+     - 1,183
+     - 0 bit and hold errors, 6.999 ns
+   * - march, tt, pattern 1
+     - trtol 20, bypass
+     - 15,421
+     - 84,870
+     - 987
+     - 0 bit and hold errors, 7.002 ns
+   * - march, tt, pattern 1
+     - fourth
+     - 17,575
+     - 90,749
+     - 1,129
+     - 0 bit and hold errors, 7.013 ns
+   * - power, tt
+     - first
+     - 13,409
+     - 62,707
+     - 961
+     - 0 errors, 66.57 uW
+   * - power, tt
+     - trtol 20
+     - 8,094
+     - 44,776
+     - 682
+     - 0 errors, 65.92 uW
+   * - power, tt
+     - fourth
+     - 10,141
+     - 50,228
+     - 531
+     - 0 errors, 65.35 uW
+   * - pdcurrent, ff_hot, VDDL 0.8 V
+     - first
+     - 2,782
+     - 9,150
+     - 147
+     - 0.2266 uA
+   * - pdcurrent, ff_hot, VDDL 0.8 V
+     - trtol 20, bypass
+     - 2,131
+     - 6,946
+     - 91
+     - 0.2319 uA
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - first
+     - 7,035
+     - 27,199
+     - 381
+     - every cell right
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - fourth
+     - 4,990
+     - 22,155
+     - 242
+     - 24 cells wrong
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20
+     - 5,021
+     - 21,310
+     - 307
+     - 16 cells wrong
+
+The fourth settings passed every deck above that ran before the CI run,
+but in that run the march read 116 and 80 bits wrong at ss_cold and 64 and
+40 at sf_cold. No setting faster than the first is kept. vntol and abstol
+saved 5 % of the iterations of the full wake deck and were not tried
+further. The start-up bench was shortened from 285 to 99.5 cycles at the
+same time, so it has no trial of its own.

@@ -52,43 +52,60 @@ read and PD.
 
 ## 3 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone
-(`signoff run signoff/dahram.toml` on commit 4d6dc54), simulated on the
-schematic netlists of every block at the corners tt, ss_cold, ff_hot, sf_cold
-and fs_hot. No block is drawn yet, so no figure comes from an extracted
-layout, and there is no model yet. The worst corner of each row is given.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit
+050b02c, which ran `signoff run` on signoff/dahram.toml and
+signoff/ls_bank.toml. The whole-macro benches simulate the extracted shifter
+bank and the schematic netlists of every other block, at the corners tt,
+ss_cold, ff_hot, sf_cold and fs_hot. The mismatch rows are schematic (the
+shifter's on the extracted bank). signoff's notes call a row of this
+configuration "met on the schematic", but the run decks hold the bank's
+extracted netlist with its 530 wiring capacitors. There is no model yet. The
+worst corner of each row is given.
 
-| Row                | Limit           | Worst figure          | Corner, condition            | Status  |
-|--------------------|-----------------|-----------------------|------------------------------|---------|
-| bit_errors         | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
-| function_tt        | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V     | met     |
-| access_ns          | at most 40 ns   | 10.49 ns              | ss_cold, VDDL 0.8 V          | met     |
-| shifter_rise_ns    | at most 15 ns   | 3.18 ns               | sf_cold, VDDL 0.8 V          | met     |
-| shifter_fall_ns    | at most 15 ns   | 2.81 ns               | ss_cold, VDDL 0.8 V          | met     |
-| shifter_skew_pct   | at most 20 %    | 14.0 %                | ff_hot, VDDL 1.2 V           | met     |
-| read_snm_mv        | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V   | met     |
-| retention_errors   | 0 bits          | 0 bits                | every corner                 | met     |
-| pd_current_ua      | at most 3 uA    | 0.380 uA              | ff_hot, VDDL 1.8 V           | met     |
-| power_uw           | at most 100 uW  | 66.6 uW               | tt                           | met     |
-| low_vddl_errors    | 0 bits          | 32 bits               | tt, VDDL 0.6 V, 1 MHz        | open    |
-| startup_errors     | 0 errors        | 0 errors              | every corner                 | met     |
-| address_errors     | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
-| hold_errors        | 0 bits          | 0 bits                | every corner, VDDL 0.8 V     | met     |
-| wake_errors        | 0 bits          | 0 bits                | every corner                 | met     |
+| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Status |
+|----------------------------|-----------------|-----------------------|--------------------------------|------------|--------|
+| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | met    |
+| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | met    |
+| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | met    |
+| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
+| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | met    |
+| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | met    |
+| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | open   |
+| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | met    |
+| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
+| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | met    |
+| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | met    |
+| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | met    |
+| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | met    |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | met    |
 
-READY crossed VDDL/2 between 42.7 ns (sf_cold) and 46.8 ns (ff_hot) before
-the second rising edge after release in the wake and retention benches. At
-VDDL 1.8 V and tt the access time is 4.50 ns. The shifter's skew at VDDL
-0.8 V reaches 45.5 % (ff_hot), outside the row's condition. In power-down at
-ff_hot, 0.364 uA of the 0.380 uA flows from VDDL.
+The drawn bank (doc/ls_bank_layout.png) is 207.9 um by 25.7 um, with no DRC
+error in the kit's KLayout deck or Magic's rules, and its 186 devices and 20
+ports match the schematic. READY crossed VDDL/2 between 41.2 ns (ss_cold)
+and 46.4 ns (ff_hot) before the second rising edge after release in the wake
+and retention benches. At VDDL 1.8 V and tt the access time is 4.92 ns. In
+power-down at ff_hot, 0.113 uA of the 0.239 uA flows from VDDL. The offset
+mean lies between -0.98 mV and -1.27 mV, so the split at SAE clears six
+sigma of the offset plus its mean (56.0 mV at ff_hot) by more than ten
+times at every corner. The short benches of every block also met their rows
+at eight crossings of the ranges (doc/crossings.rst).
 
-The sign-off run ended SIGNOFF FAIL for one reason only: the missed stretch
-row low_vddl_errors is printed as a note, not a failure, so its pending row
-covered nothing and had to move under a key of the project's own. The model,
-the sequencer's bench, reset test and flow have no figures yet, so
+Three items stay open in signoff/pending with their figures:
+- low_vddl_errors, a stretch row. The first two writes after release were
+  lost at VDDL 0.6 V (design failures, section 13).
+- CI time. The clean clone run took 107.7 minutes of wall time, against 60 minutes.
+- The whole macro at the crossings.
+
+The model, the sequencer's bench, reset test and flow have no figures yet, so
 model_error_pct and the five sequencer rows are open, as are the parts listed
-in signoff/pending. low_vddl_errors is open because the up-shifters do not
-switch at VDDL 0.6 V, so the macro never leaves power-down.
+in signoff/pending.
 
 ## 4 Use
 
