@@ -36,7 +36,7 @@ def table(records, rows):
     grouped = {}
     for record in records:
         if record["row"] not in rows:
-            raise ValueError(f"row {record['row']} is not in {CONFIG}")
+            raise ValueError(f"row {record['row']} has no limit in the configuration")
         place = re.sub(r" sample \d+$", "", record["where"].split(",")[0].strip())
         grouped.setdefault((record["row"], place), []).append(float(record["value"]))
     if not grouped:
