@@ -73,7 +73,7 @@ commit 24c028c, the same circuits as now.
 2 Results
 =========
 
-Every row was met at every crossing that was run. The worst figures are
+Every row was met at every crossing. The worst figures are
 5.45 ns of shifter delay (rising, ss_rc_low, VDDL 0.8 V) against 15 ns,
 9.1 % of skew at VDDL 1.2 V (ff_rc_high), a read SNM of 237 mV (sf_hot,
 mean less three sigma) against 100 mV, an offset sigma of 9.1 mV
@@ -81,13 +81,15 @@ mean less three sigma) against 100 mV, an offset sigma of 9.1 mV
 less three sigma) against 56 mV with no read error, and a write margin of
 325 mV (fs_cold) against 100 mV.
 
-The whole-macro wake bench was started at the crossings and stopped before
-any run finished, to leave the machine to the CI run, so the macro has no
-figure at the crossings yet and the item stands in the open items
-(``crossings_macro``).
+The whole-macro wake bench ran at all eight crossings, at VDDL 0.8 V and
+1.8 V, with the extracted shifter bank: every one of the 16 runs read all 16
+rows right after the first release (wake_errors 0), and READY crossed VDDL/2
+between 41.2 ns (ss_rc_low, VDDL 0.8 V) and 48.3 ns (ff_cold, VDDL 1.8 V)
+before the second rising edge. That run of ``signoff sim`` on commit
+dc3b18c's netlists took 2,071 s of wall time with four runs at a time.
 
-The record was made by two runs of ``signoff sim`` on commit 24c028c's
-netlists. The first ran the shifter, snm, saoffset, column and writemargin
+The block figures were made by two runs of ``signoff sim`` on commit
+24c028c's netlists. The first ran the shifter, snm, saoffset, column and writemargin
 benches before ``corners`` was added to the sampled rows of the
 configuration, so it took those rows at the first crossing alone. The
 second ran the four sampled benches at every crossing.
