@@ -113,11 +113,12 @@ signoff/pending.
        the drawn bank, the mismatch benches and the faults were added.
      - The start-up bench is 99.5 cycles long instead of 285, ``make`` runs
        one typical march, and the bank's sign-off runs beside the macro's.
-       Four trials of faster simulator settings flipped bitcells (design
-       failures, section 9), so every bench keeps Gear, KLU and reltol
-       3e-4. The limit of 60 minutes is not met.
-     - The run-time table in section 2 and the ``ci_time`` row of the open
-       items.
+       Five trials of faster simulator settings flipped bitcells (design
+       failures, sections 9 and 14), so every bench keeps Gear, KLU and
+       reltol 3e-4. The limit of 60 minutes is out of reach with the
+       locked march (section 2.4) and is not met.
+     - The run-time tables and the analysis in section 2 and the
+       ``ci_time`` row of the open items.
    * - R12
      - medium
      - The leaf schematics were grids of devices joined by labels, so the
@@ -173,7 +174,7 @@ signoff/pending.
 -------------------------
 
 The table below gives the processor time of ngspice's analysis in each
-run of the clean clone CI run of commit 050b02c, as ``rusage time`` printed
+run of the clean clone CI run of commit e1e84a9, as ``rusage time`` printed
 it in the run logs (the first settings, the extracted shifter bank in every
 whole-macro bench). Parsing and model set-up, about 13 s a whole-macro run,
 are not in it.
@@ -188,36 +189,36 @@ are not in it.
      - CPU minutes, all runs
    * - march
      - 17
-     - 34.2
-     - 483.8
+     - 26.2
+     - 382.9
    * - startup
      - 5
-     - 20.6
-     - 84.4
+     - 16.6
+     - 74.4
    * - retention
      - 5
-     - 13.0
-     - 63.0
+     - 12.8
+     - 61.5
    * - wake
      - 5
-     - 8.4
-     - 42.8
+     - 7.9
+     - 40.2
    * - power
      - 1
      - (not run at ss_cold)
-     - 16.1
+     - 14.9
    * - pdcurrent
      - 2
      - (not run at ss_cold)
-     - 9.3
+     - 8.0
    * - lowv
      - 1
      - (not run at ss_cold)
-     - 11.9
+     - 11.0
    * - shifter
      - 40
      - 0.5
-     - 16.9
+     - 16.3
    * - snm
      - 300
      - 0.0
@@ -229,17 +230,22 @@ are not in it.
    * - column
      - 150
      - 0.0
-     - 2.0
+     - 2.1
    * - writemargin
      - 150
      - 0.0
      - 0.7
 
-The benches took 732 CPU-minutes of analysis, and the whole
-``.ci/run`` took 107.7 minutes (6,461 s) of wall time on 8 cores, with
-754 CPU-minutes of user time in all. The march alone took 484 CPU-minutes,
-and one of its runs at ss_cold took 34 CPU-minutes where the first cut's
-took 27. The saoffset figure covers only the last step of each search,
+The benches took 613.5 CPU-minutes of analysis, and the whole
+``.ci/run`` took 92.3 minutes (5,538 s) of wall time on 8 cores, with 633
+CPU-minutes of user time in all; the planted fault's two runs came after
+the benches and took 260 s. The march alone took 382.9 CPU-minutes. The
+same benches, circuits and settings took 732 CPU-minutes in the clean
+clone CI run of commit 050b02c (484 for the march, 34.2 for its slowest
+run at ss_cold). During the first part of that run the whole-macro
+crossings runs shared the machine, and this run had it to itself, so the
+difference is most likely the machine's load, not the extracted bank it
+was put down to then. The saoffset figure covers only the last step of each search,
 because ``rusage time`` after a reset counts the last circuit alone. The
 limit of 60 minutes is not met.
 
@@ -451,3 +457,228 @@ but in that run the march read 116 and 80 bits wrong at ss_cold and 64 and
 saved 5 % of the iterations of the full wake deck and were not tried
 further. The start-up bench was shortened from 285 to 99.5 cycles at the
 same time, so it has no trial of its own.
+
+2.3 Trials with rshunt
+----------------------
+
+The trials below were run on the same copies as section 2.2, one ngspice
+process each with signoff's own start-up file, after saving the wordlines
+beside the cells had shown flips with every wordline low (design failures,
+section 14). Timepoints and Newton iterations come from ngspice's ``rusage
+all``. The processor times were taken while up to twelve simulations
+shared the machine, so they are left out; iterations stand for the cost.
+"rshunt" is rshunt = 1e12. The low-VDDL rows are plain copies of the
+low-VDDL deck of commit dc3b18c's netlists at tt, VDDL 0.6 V and 1 MHz, with
+the first settings unless the row says otherwise; "saved" counts the
+accepted timepoints of the waveforms such a copy wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 28 12 12 22
+
+   * - Deck
+     - Setting
+     - Timepoints
+     - Iterations
+     - Figures
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - first
+     - 7,035
+     - 27,199
+     - every cell right
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20
+     - 5,021
+     - 21,310
+     - 16 cells wrong
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20, itl4 100
+     - 5,021
+     - 21,310
+     - 16 cells wrong
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20, Sparse in place of KLU
+     - 4,995
+     - 21,143
+     - every cell right
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - first, rshunt
+     - 7,044
+     - 27,219
+     - every cell right
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20, rshunt
+     - 5,025
+     - 21,375
+     - every cell right
+   * - march, ss_cold, pattern 1, cut at 1.45 us
+     - trtol 20, bypass, rshunt
+     - 5,031
+     - 22,125
+     - every cell right
+   * - power, tt, cut at 240 ns
+     - first
+     - 456
+     - 2,187
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - reltol 1e-3, rshunt
+     - 255
+     - 1,414
+     - no cell flipped
+   * - power, tt, cut at 240 ns
+     - reltol 1e-3, trtol 20, bypass, rshunt
+     - 181
+     - 1,271
+     - 112 cells flipped
+   * - power, tt, cut at 240 ns
+     - trtol 20, bypass, rshunt
+     - 284
+     - 1,658
+     - 24 cells flipped
+   * - power, tt, cut at 240 ns
+     - trtol 20, rshunt
+     - 287
+     - 1,719
+     - no cell flipped
+   * - low-VDDL, tt
+     - first
+     - 5,777 saved
+     -
+     - words 0 and 3 lost at 4515.3 ns
+   * - low-VDDL, tt
+     - itl4 100
+     - 5,777 saved
+     -
+     - the same
+   * - low-VDDL, tt
+     - largest step tclk/200
+     - 8,776 saved
+     -
+     - a cell of word 0 flipped at the first wake
+   * - low-VDDL, tt
+     - rshunt
+     - 5,884 saved
+     -
+     - both words kept
+
+The rows without a cell flipped led to runs of ``signoff sim`` with trtol
+20 and rshunt on the netlists of commit dc3b18c (schematic netlists, the
+extracted bank), one run each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Bench, corner
+     - Figures with trtol 20 and rshunt
+   * - march, ss_cold, pattern 1, VDDL 0.8 V
+     - bit_errors 7, hold_errors 0, access_ns 13.62
+   * - march, ss_cold, pattern 2, VDDL 0.8 V
+     - bit_errors 0, hold_errors 0, access_ns 13.66
+   * - march, sf_cold, pattern 1, VDDL 0.8 V
+     - bit_errors 67, hold_errors 0, access_ns 12.53
+   * - march, sf_cold, pattern 2, VDDL 0.8 V
+     - bit_errors 142, hold_errors 0, access_ns 12.60
+   * - retention, ss_cold
+     - errors 0, ready_ns -41.39
+   * - wake, ss_cold
+     - errors 0, ready_ns -41.38
+   * - power, tt
+     - errors 0, total_uw 73.70
+   * - low-VDDL, tt, VDDL 0.6 V, 1 MHz
+     - bit_errors 8 (words 28 and 31 read 0x00 in the last two reads)
+
+So trtol 20 with rshunt is not kept either, and every bench keeps Gear,
+KLU and reltol 3e-4 (design failures, section 14).
+
+2.4 Why 60 minutes is out of reach
+----------------------------------
+
+The locked rows need 17 march runs: bit_errors takes patterns 1 and 2 at
+the five corners, function_tt adds both at VDDL 1.8 V at tt, and access_ns
+adds pattern 0 at the five corners. That is 12 runs of 66.5 cycles and 5
+of 34.5, 970.5 cycles of the whole macro on transistors at 10 MHz. In the
+clean clone CI run of commit e1e84a9 they took 382.9 CPU-minutes of
+analysis, 47.9 minutes of all eight cores. The benches of the other locked
+rows (startup, retention, power, pdcurrent, lowv, shifter and snm) took
+187.4 CPU-minutes more, so the locked rows alone need 570.3 CPU-minutes,
+71.3 minutes of eight cores with nothing lost to set-up, the build, the
+planted fault or the packing of runs onto cores.
+
+A march cycle costs what its two bursts cost. In a copy of the first
+cut's tt march deck (pattern 1, first settings) 7,407 of the 18,726
+accepted timepoints fell in the 5 ns after the falling CLK edge, where the
+inputs change and the shifters switch, and 1,756 in the 5 ns after those;
+5,903 and 2,422 fell in the same two slots after the rising edge. Each of
+the other sixteen 5 ns slots took about one timepoint a cycle, the largest
+step. The steps inside a burst come from the error control at reltol
+3e-4, and every setting that lengthened them flipped bitcells (design
+failures, sections 9 and 14).
+
+The other benches leave little to shorten. The start-up bench at tt
+(``signoff sim`` on commit dc3b18c's netlists, 700 s of analysis) took 32
+timepoints in each cycle with VDDL absent, 53 in each power-down cycle with
+VDDL present and 250 to 310 in each access cycle: cutting every wait to 5
+cycles would save about 7 % of it. Folding the wake bench into retention
+would save its runs' set-up and two cycles each, since its 16 reads and the
+first wake from VDDP at 0 V would still be simulated.
+
+So with the locked rows, eight cores and the settings that keep every
+cell, CI cannot come under 60 minutes; the ``ci_time`` row stays open
+with the figure of the last clean clone run, 92.3 minutes.
+
+3 Split against offset
+======================
+
+R16 asks that the bitline split at SAE exceed six sigma of the sense
+amplifier's offset plus its mean at the same corner. The table takes the
+offset from the saoffset runs (30 samples a corner) and the split from the
+column runs (mean less three sigma of 30 samples; signoff's values file
+gives two such figures for each corner, and the table takes the lower,
+the one the row judges), both from the clean clone CI run of commit
+e1e84a9, on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 20 12
+
+   * - Corner
+     - Offset mean
+     - Offset sigma
+     - Six sigma plus the mean's size
+     - Split, mean less three sigma
+     - Ratio
+   * - tt
+     - -1.14 mV
+     - 8.61 mV
+     - 52.8 mV
+     - 909.8 mV
+     - 17.2
+   * - ss_cold
+     - -0.98 mV
+     - 8.37 mV
+     - 51.2 mV
+     - 715.9 mV
+     - 14.0
+   * - ff_hot
+     - -1.27 mV
+     - 9.12 mV
+     - 56.0 mV
+     - 1,142.9 mV
+     - 20.4
+   * - sf_cold
+     - -1.04 mV
+     - 8.37 mV
+     - 51.3 mV
+     - 933.9 mV
+     - 18.2
+   * - fs_hot
+     - -1.19 mV
+     - 8.92 mV
+     - 54.7 mV
+     - 889.7 mV
+     - 16.3
+
+The split clears the offset budget by 14 times or more at every corner,
+and the project row split_mv holds it to the largest budget, 56 mV.

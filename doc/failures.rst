@@ -184,7 +184,8 @@ Cause
 
 Fix
   None of the four is kept. Every bench runs with the first settings (Gear,
-  KLU, reltol 3e-4), and CI time stays open (design review, R11).
+  KLU, reltol 3e-4), and CI time stays open (design review, R11). Section
+  14 has a fifth trial, with rshunt.
 
 10 Up-shifters stuck at VDDL 0.6 V, first attempt
 =================================================
@@ -264,20 +265,66 @@ Fix
   0.238 uA, 0.113 uA of it from VDDL (0.364 uA before). Kept.
 
 13 First writes lost at VDDL 0.6 V
-=================================
+==================================
 
 Seen
-  In the clean clone CI run of commit 050b02c the low-VDDL bench at tt,
-  VDDL 0.6 V and 1 MHz read words 0 and 3 inverted, 16 bits in all. They
-  are the first two writes after PD is released, and the six accesses after
-  them were right. A run of the same circuit with trtol 20 had read no bit
-  wrong.
+  In the clean clone CI run of commit 050b02c the low-VDDL bench at tt, VDDL
+  0.6 V and 1 MHz read words 0 and 3 inverted, 16 bits in all. They are the
+  first two writes after PD is released, and the six accesses after them
+  were right. A run of the same circuit with trtol 20 had read no bit wrong.
 
 Cause
-  Not traced yet. The two results differ only in the simulator's step
-  control, so either the first writes are marginal at 0.6 V or one of the
-  two runs is wrong numerically.
+  Numerical (section 14), not the write. A plain copy of the deck with the
+  sign-off settings, saving the cells, bitlines, wordlines and data flops,
+  showed both words written right at 2.52 us and 3.53 us. At 4515.3 ns, 15
+  ns after a rising edge at the CLK pin and 3 ns before CLK_H rose, the
+  cells of both words and the data flop D0 went to mid-rail in one 0.49 ns
+  step and settled on their other states, with WL0 and WL1 at 0 V and the
+  write drivers idle.
 
 Fix
-  None yet. low_vddl_errors, a stretch row, stands in the open items with
-  this figure.
+  None kept. The same copy with rshunt = 1e12 kept both words, but with
+  rshunt and trtol 20 the sign-off deck read words 28 and 31 as 0x00 (8
+  bits) at the end of the run. low_vddl_errors, a stretch row, stays open
+  with 16 bits.
+
+14 Bitcells and flops changed state with nothing driving them
+==============================================================
+
+Seen
+  Copies of the ss_cold march deck of the clean clone CI run of commit
+  84dd082, cut at 1.08 us, saved the wordlines beside the cells. With trtol
+  20 the cells of rows 1 and 3 changed state in one 1.04 ns step (1055.56 ns
+  to 1056.60 ns) while WL1 and WL3 stayed below 2 mV; with the first
+  settings the same cells stayed within 1 mV of their rails. In the low-VDDL
+  copy of section 13 the same happened with the first settings. An itl4 of
+  100 changed nothing (the same 21,310 Newton iterations), and a largest
+  step of tclk/200 in the low-VDDL copy only moved the flip: a cell of word
+  0 flipped at the first wake instead.
+
+  The march copy cut at 1.45 us with trtol 20 left 16 cells wrong with KLU
+  and none with ngspice's Sparse solver. KLU with rshunt = 1e12, which ties
+  every node to ground through 1 Tohm, left none either, and neither did the
+  tt power copy cut at 240 ns (section 9, trial 1) with trtol 20 and rshunt.
+  bypass beside rshunt flipped 24 cells of that power copy, so it was
+  dropped. Runs of ``signoff sim`` with trtol 20 and rshunt on the netlists
+  of commit dc3b18c then gave 0 errors in the wake and retention benches at
+  ss_cold and in the power bench at tt (73.70 uW), but the march read 7 bits
+  wrong at ss_cold (pattern 1), none at ss_cold (pattern 2), and 67 and 142
+  at sf_cold (patterns 1 and 2), and the low-VDDL bench 8.
+
+Cause
+  Numerical, and not traced inside ngspice. With its wordline low a cell's
+  access devices are off, so nothing in the circuit can move it, and each
+  flip happens inside one step. The solver and the steps both bear on it: Sparse
+  and rshunt removed the flips of one cut copy, but rshunt did not remove
+  those of the full runs with trtol 20. Sections 6 and 9 saw the same
+  symptom.
+
+Fix
+  None that makes the benches faster. Every bench keeps the first settings
+  (Gear, KLU, reltol 3e-4), under which the clean clone CI runs of commits
+  050b02c and e1e84a9 read no bit wrong but in the low-VDDL bench, and CI
+  time stays open (design review, R11 and section 2.4). rshunt alone was
+  tried on one cut march copy (the same timepoints, every cell right) and
+  on the low-VDDL copy (both words kept), not on the full sign-off runs.

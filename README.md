@@ -53,7 +53,7 @@ read and PD.
 ## 3 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-050b02c, which ran `signoff run` on signoff/dahram.toml and
+e1e84a9, which ran `signoff run` on signoff/dahram.toml and
 signoff/ls_bank.toml. The whole-macro benches simulate the extracted shifter
 bank and the schematic netlists of every other block, at the corners tt,
 ss_cold, ff_hot, sf_cold and fs_hot. The mismatch rows are schematic (the
@@ -95,13 +95,18 @@ power-down at ff_hot, 0.113 uA of the 0.239 uA flows from VDDL. The offset
 mean lies between -0.98 mV and -1.27 mV, so the split at SAE clears six
 sigma of the offset plus its mean (56.0 mV at ff_hot) by more than ten
 times at every corner. The short benches of every block also met their rows
-at eight crossings of the ranges (doc/crossings.rst).
+at eight crossings of the ranges, and the whole-macro wake bench read every
+row right there at VDDL 0.8 V and 1.8 V (doc/crossings.rst, runs of `signoff
+sim` outside CI). The split at SAE against the offset, corner by corner, is in
+section 3 of doc/design_review.rst.
 
-Three items stay open in signoff/pending with their figures:
-- low_vddl_errors, a stretch row. The first two writes after release were
-  lost at VDDL 0.6 V (design failures, section 13).
-- CI time. The clean clone run took 107.7 minutes of wall time, against 60 minutes.
-- The whole macro at the crossings.
+Two items stay open in signoff/pending with their figures:
+- low_vddl_errors, a stretch row. Words 0 and 3 were written right at VDDL
+  0.6 V and then flipped in one simulator step with their wordlines low
+  (design failures, sections 13 and 14).
+- CI time. The clean clone run took 92.3 minutes of wall time, against 60
+  minutes. The locked rows alone need 71 minutes of eight cores with the
+  simulator settings that keep every cell (design review, section 2.4).
 
 The model, the sequencer's bench, reset test and flow have no figures yet, so
 model_error_pct and the five sequencer rows are open, as are the parts listed
