@@ -89,9 +89,9 @@ before the second rising edge. That run of ``signoff sim`` on commit
 dc3b18c's netlists took 2,071 s of wall time with four runs at a time.
 
 The block figures were made by two runs of ``signoff sim`` on commit
-24c028c's netlists. The first ran the shifter, snm, saoffset, column and writemargin
-benches before ``corners`` was added to the sampled rows of the
-configuration, so it took those rows at the first crossing alone. The
+24c028c's netlists. The first ran the shifter, snm, saoffset, column and
+writemargin benches before ``corners`` was added to the sampled rows of
+the configuration, so it took those rows at the first crossing alone. The
 second ran the four sampled benches at every crossing.
 
 The table below gives the worst figure of each row at each crossing. It

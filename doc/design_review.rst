@@ -116,7 +116,7 @@ signoff/pending.
        Five trials of faster simulator settings flipped bitcells (design
        failures, sections 9 and 14), so every bench keeps Gear, KLU and
        reltol 3e-4. The limit of 60 minutes is out of reach with the
-       locked march (section 2.4) and is not met.
+       locked rows (section 2.4) and is not met.
      - The run-time tables and the analysis in section 2 and the
        ``ci_time`` row of the open items.
    * - R12
@@ -245,9 +245,9 @@ clone CI run of commit 050b02c (484 for the march, 34.2 for its slowest
 run at ss_cold). During the first part of that run the whole-macro
 crossings runs shared the machine, and this run had it to itself, so the
 difference is most likely the machine's load, not the extracted bank it
-was put down to then. The saoffset figure covers only the last step of each search,
-because ``rusage time`` after a reset counts the last circuit alone. The
-limit of 60 minutes is not met.
+was put down to then. The saoffset figure covers only the last step of
+each search, because ``rusage time`` after a reset counts the last circuit
+alone. The limit of 60 minutes is not met.
 
 2.2 Trials of simulator settings
 --------------------------------

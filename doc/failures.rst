@@ -316,10 +316,10 @@ Seen
 Cause
   Numerical, and not traced inside ngspice. With its wordline low a cell's
   access devices are off, so nothing in the circuit can move it, and each
-  flip happens inside one step. The solver and the steps both bear on it: Sparse
-  and rshunt removed the flips of one cut copy, but rshunt did not remove
-  those of the full runs with trtol 20. Sections 6 and 9 saw the same
-  symptom.
+  flip happens inside one step. The solver and the steps both bear on it:
+  Sparse and rshunt removed the flips of one cut copy, but rshunt did not
+  remove those of the full runs with trtol 20. Sections 6 and 9 saw the
+  same symptom.
 
 Fix
   None that makes the benches faster. Every bench keeps the first settings
