@@ -4,74 +4,122 @@ K {}
 V {}
 S {}
 E {}
-T {delay_chain.sch  sense-enable delay from WLEN} -200 -300 0 0 0.4 0.4 {}
-C {ipin.sym} -200 -200 0 0 {name=p1 lab=IN}
-C {opin.sym} -200 -160 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -200 -120 0 0 {name=p3 lab=VDDP}
-C {iopin.sym} -200 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MP1 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -90 0 0 {name=lps1 lab=VDDP}
-C {lab_pin.sym} 180 -60 0 0 {name=lpg1 lab=IN}
-C {lab_pin.sym} 220 -30 0 0 {name=lpd1 lab=n1}
-C {lab_pin.sym} 220 -60 0 0 {name=lpb1 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN1 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=lnd1 lab=n1}
-C {lab_pin.sym} 180 60 0 0 {name=lng1 lab=IN}
-C {lab_pin.sym} 220 90 0 0 {name=lns1 lab=VSS}
-C {lab_pin.sym} 220 60 0 0 {name=lnb1 lab=VSS}
-T {long L sets the stage delay} 160 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP2 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 0 {name=lps2 lab=VDDP}
-C {lab_pin.sym} 380 -60 0 0 {name=lpg2 lab=n1}
-C {lab_pin.sym} 420 -30 0 0 {name=lpd2 lab=n2}
-C {lab_pin.sym} 420 -60 0 0 {name=lpb2 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN2 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=lnd2 lab=n2}
-C {lab_pin.sym} 380 60 0 0 {name=lng2 lab=n1}
-C {lab_pin.sym} 420 90 0 0 {name=lns2 lab=VSS}
-C {lab_pin.sym} 420 60 0 0 {name=lnb2 lab=VSS}
-T {long L sets the stage delay} 360 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MP3 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -90 0 0 {name=lps3 lab=VDDP}
-C {lab_pin.sym} 580 -60 0 0 {name=lpg3 lab=n2}
-C {lab_pin.sym} 620 -30 0 0 {name=lpd3 lab=n3}
-C {lab_pin.sym} 620 -60 0 0 {name=lpb3 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN3 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=lnd3 lab=n3}
-C {lab_pin.sym} 580 60 0 0 {name=lng3 lab=n2}
-C {lab_pin.sym} 620 90 0 0 {name=lns3 lab=VSS}
-C {lab_pin.sym} 620 60 0 0 {name=lnb3 lab=VSS}
-T {long L sets the stage delay} 560 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=MP4 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -90 0 0 {name=lps4 lab=VDDP}
-C {lab_pin.sym} 780 -60 0 0 {name=lpg4 lab=n3}
-C {lab_pin.sym} 820 -30 0 0 {name=lpd4 lab=n4}
-C {lab_pin.sym} 820 -60 0 0 {name=lpb4 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=MN4 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=lnd4 lab=n4}
-C {lab_pin.sym} 780 60 0 0 {name=lng4 lab=n3}
-C {lab_pin.sym} 820 90 0 0 {name=lns4 lab=VSS}
-C {lab_pin.sym} 820 60 0 0 {name=lnb4 lab=VSS}
-T {long L sets the stage delay} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MP5 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -90 0 0 {name=lps5 lab=VDDP}
-C {lab_pin.sym} 980 -60 0 0 {name=lpg5 lab=n4}
-C {lab_pin.sym} 1020 -30 0 0 {name=lpd5 lab=n5}
-C {lab_pin.sym} 1020 -60 0 0 {name=lpb5 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MN5 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=lnd5 lab=n5}
-C {lab_pin.sym} 980 60 0 0 {name=lng5 lab=n4}
-C {lab_pin.sym} 1020 90 0 0 {name=lns5 lab=VSS}
-C {lab_pin.sym} 1020 60 0 0 {name=lnb5 lab=VSS}
-T {long L sets the stage delay} 960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=MP6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -90 0 0 {name=lps6 lab=VDDP}
-C {lab_pin.sym} 1180 -60 0 0 {name=lpg6 lab=n5}
-C {lab_pin.sym} 1220 -30 0 0 {name=lpd6 lab=OUT}
-C {lab_pin.sym} 1220 -60 0 0 {name=lpb6 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=MN6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=lnd6 lab=OUT}
-C {lab_pin.sym} 1180 60 0 0 {name=lng6 lab=n5}
-C {lab_pin.sym} 1220 90 0 0 {name=lns6 lab=VSS}
-C {lab_pin.sym} 1220 60 0 0 {name=lnb6 lab=VSS}
-T {sharp edge into the SAE gate} 1160 110 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+delay_chain.sch  sense-enable delay from WLEN
+--------------------------------------------------------} -40 -460 0 0 0.3 0.3 {}
+C {ipin.sym} -40 0 0 0 {name=p1 lab=IN}
+C {opin.sym} 1460 0 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -40 -220 0 1 {name=p3 lab=VDDP}
+C {iopin.sym} -40 220 0 1 {name=p4 lab=VSS}
+T {Slow stages} 100 -320 0 0 0.3 0.3 {}
+T {Output stage} 1200 -320 0 0 0.3 0.3 {}
+T {long L sets the stage delay} 100 -276 0 0 0.18 0.18 {}
+T {sharp edge into the SAE gate} 1200 -276 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -100 0 0 {name=MP1 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MN1 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -100 0 0 {name=MP2 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=MN2 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=MP4 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MN4 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -100 0 0 {name=MP5 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=MN5 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -100 0 0 {name=MP6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MN6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 260 0 0 0 {name=l1 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 480 0 0 0 {name=l2 sig_type=std_logic lab=n2}
+C {lab_wire.sym} 700 0 0 0 {name=l3 sig_type=std_logic lab=n3}
+C {lab_wire.sym} 920 0 0 0 {name=l4 sig_type=std_logic lab=n4}
+C {lab_wire.sym} 1140 0 0 0 {name=l5 sig_type=std_logic lab=n5}
+N -40 0 140 0 {}
+N 140 -100 140 0 {}
+N 140 0 140 100 {}
+N 180 -70 180 0 {}
+N 180 0 180 70 {}
+N 180 -130 180 -220 {}
+N 180 -100 200 -100 {}
+N 200 -100 200 -220 {}
+N 180 130 180 220 {}
+N 180 100 200 100 {}
+N 200 100 200 220 {}
+N 180 0 360 0 {}
+N 360 -100 360 0 {}
+N 360 0 360 100 {}
+N 400 -70 400 0 {}
+N 400 0 400 70 {}
+N 400 -130 400 -220 {}
+N 400 -100 420 -100 {}
+N 420 -100 420 -220 {}
+N 400 130 400 220 {}
+N 400 100 420 100 {}
+N 420 100 420 220 {}
+N 400 0 580 0 {}
+N 580 -100 580 0 {}
+N 580 0 580 100 {}
+N 620 -70 620 0 {}
+N 620 0 620 70 {}
+N 620 -130 620 -220 {}
+N 620 -100 640 -100 {}
+N 640 -100 640 -220 {}
+N 620 130 620 220 {}
+N 620 100 640 100 {}
+N 640 100 640 220 {}
+N 620 0 800 0 {}
+N 800 -100 800 0 {}
+N 800 0 800 100 {}
+N 840 -70 840 0 {}
+N 840 0 840 70 {}
+N 840 -130 840 -220 {}
+N 840 -100 860 -100 {}
+N 860 -100 860 -220 {}
+N 840 130 840 220 {}
+N 840 100 860 100 {}
+N 860 100 860 220 {}
+N 840 0 1020 0 {}
+N 1020 -100 1020 0 {}
+N 1020 0 1020 100 {}
+N 1060 -70 1060 0 {}
+N 1060 0 1060 70 {}
+N 1060 -130 1060 -220 {}
+N 1060 -100 1080 -100 {}
+N 1080 -100 1080 -220 {}
+N 1060 130 1060 220 {}
+N 1060 100 1080 100 {}
+N 1080 100 1080 220 {}
+N 1060 0 1240 0 {}
+N 1240 -100 1240 0 {}
+N 1240 0 1240 100 {}
+N 1280 -70 1280 0 {}
+N 1280 0 1280 70 {}
+N 1280 -130 1280 -220 {}
+N 1280 -100 1300 -100 {}
+N 1300 -100 1300 -220 {}
+N 1280 130 1280 220 {}
+N 1280 100 1300 100 {}
+N 1300 100 1300 220 {}
+N 1280 0 1460 0 {}
+N -40 -220 180 -220 {}
+N 180 -220 200 -220 {}
+N 200 -220 400 -220 {}
+N 400 -220 420 -220 {}
+N 420 -220 620 -220 {}
+N 620 -220 640 -220 {}
+N 640 -220 840 -220 {}
+N 840 -220 860 -220 {}
+N 860 -220 1060 -220 {}
+N 1060 -220 1080 -220 {}
+N 1080 -220 1280 -220 {}
+N 1280 -220 1300 -220 {}
+N -40 220 180 220 {}
+N 180 220 200 220 {}
+N 200 220 400 220 {}
+N 400 220 420 220 {}
+N 420 220 620 220 {}
+N 620 220 640 220 {}
+N 640 220 840 220 {}
+N 840 220 860 220 {}
+N 860 220 1060 220 {}
+N 1060 220 1080 220 {}
+N 1080 220 1280 220 {}
+N 1280 220 1300 220 {}

@@ -6,33 +6,52 @@ S {}
 E {}
 T {--------------------------------------------------------
 iso_gate.sch  NOR2 isolation of a VDDP signal
---------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -480 0 0 {name=p1 lab=A}
-C {ipin.sym} -400 -450 0 0 {name=p2 lab=ISO}
-C {opin.sym} -400 -420 0 0 {name=p3 lab=Y}
-C {iopin.sym} -400 -390 0 0 {name=p4 lab=VDDH}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MPI W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDH}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ISO}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=mid}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDH}
-T {iso cuts the stack at the rail, A may float in power-down} 80 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=MPA W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=mid}
-C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=A}
-C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=Y}
-C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VDDH}
-T {hvt for leakage, 15 fF load} 80 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=A}
-C {lab_pin.sym} 20 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
-T {minimum, into 15 fF} 80 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=Y}
-C {lab_pin.sym} 380 0 0 0 {name=l14 lab=ISO}
-C {lab_pin.sym} 420 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
-T {holds Y low in power-down} 480 -40 0 0 0.2 0.2 {}
+--------------------------------------------------------} -40 -480 0 0 0.3 0.3 {}
+C {ipin.sym} -40 50 0 0 {name=p1 lab=A}
+C {ipin.sym} -40 -160 0 0 {name=p2 lab=ISO}
+C {opin.sym} 640 50 0 0 {name=p3 lab=Y}
+C {iopin.sym} -40 -260 0 1 {name=p4 lab=VDDH}
+C {iopin.sym} -40 220 0 1 {name=p5 lab=VSS}
+T {iso cuts the stack at the rail,} 250 -124 0 0 0.18 0.18 {}
+T {A may float in power-down} 250 -106 0 0 0.18 0.18 {}
+T {hvt for leakage,} 250 -4 0 0 0.18 0.18 {}
+T {15 fF load} 250 14 0 0 0.18 0.18 {}
+T {minimum, into 15 fF} 250 180 0 0 0.18 0.18 {}
+T {holds Y low in} 490 180 0 0 0.18 0.18 {}
+T {power-down} 490 198 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -160 0 0 {name=MPI W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -40 0 0 {name=MPA W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 140 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 140 0 0 {name=l1 sig_type=std_logic lab=ISO}
+C {lab_wire.sym} 220 -100 0 0 {name=l2 sig_type=std_logic lab=mid}
+N 220 -190 220 -260 {}
+N 220 -160 240 -160 {}
+N 240 -40 240 -160 {}
+N 240 -160 240 -260 {}
+N 220 -40 240 -40 {}
+N -40 -260 220 -260 {}
+N 220 -260 240 -260 {}
+N 220 -130 220 -70 {}
+N 220 -10 220 50 {}
+N 220 50 220 110 {}
+N 220 50 460 50 {}
+N 460 50 640 50 {}
+N 460 110 460 50 {}
+N 220 170 220 220 {}
+N 220 140 240 140 {}
+N 240 140 240 220 {}
+N 460 170 460 220 {}
+N 460 140 480 140 {}
+N 480 140 480 220 {}
+N -40 220 220 220 {}
+N 220 220 240 220 {}
+N 240 220 460 220 {}
+N 460 220 480 220 {}
+N -40 -160 180 -160 {}
+N 180 -40 140 -40 {}
+N 140 -40 140 50 {}
+N 140 50 140 140 {}
+N 140 140 180 140 {}
+N -40 50 140 50 {}
+N 420 140 380 140 {}

@@ -6,229 +6,392 @@ S {}
 E {}
 T {--------------------------------------------------------
 predecoder.sch  2-to-4 predecoder gated by EN
---------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -480 0 0 {name=p1 lab=B1}
-C {ipin.sym} -400 -450 0 0 {name=p2 lab=B0}
-C {ipin.sym} -400 -420 0 0 {name=p3 lab=EN}
-C {opin.sym} -400 -390 0 0 {name=p4 lab=P0}
-C {opin.sym} -400 -360 0 0 {name=p5 lab=P1}
-C {opin.sym} -400 -330 0 0 {name=p6 lab=P2}
-C {opin.sym} -400 -300 0 0 {name=p7 lab=P3}
-C {iopin.sym} -400 -270 0 0 {name=p8 lab=VDDP}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDDP}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=B1}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=b1n}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDDP}
-T {address inverter, off the timing path} 80 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=b1n}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=B1}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {minimum, off the timing path} 80 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPI0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=VDDP}
-C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=B0}
-C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=b0n}
-C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=VDDP}
-T {as MPI1} 280 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNI0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=b0n}
-C {lab_pin.sym} 180 0 0 0 {name=l14 lab=B0}
-C {lab_pin.sym} 220 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
-T {as MNI1} 280 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPA00 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l17 lab=VDDP}
-C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=EN}
-C {lab_pin.sym} 620 -170 0 1 {name=l19 lab=n0}
-C {lab_pin.sym} 620 -200 0 1 {name=l20 lab=VDDP}
-T {NAND3 pull-up, n rises off the timing path} 680 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MPA01 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 -230 0 1 {name=l21 lab=VDDP}
-C {lab_pin.sym} 730 -200 0 0 {name=l22 lab=b1n}
-C {lab_pin.sym} 770 -170 0 1 {name=l23 lab=n0}
-C {lab_pin.sym} 770 -200 0 1 {name=l24 lab=VDDP}
-T {as MPA00} 830 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPA02 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l25 lab=VDDP}
-C {lab_pin.sym} 880 -200 0 0 {name=l26 lab=b0n}
-C {lab_pin.sym} 920 -170 0 1 {name=l27 lab=n0}
-C {lab_pin.sym} 920 -200 0 1 {name=l28 lab=VDDP}
-T {as MPA00} 980 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNA00 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l29 lab=n0}
-C {lab_pin.sym} 580 0 0 0 {name=l30 lab=EN}
-C {lab_pin.sym} 620 30 0 1 {name=l31 lab=s0a}
-C {lab_pin.sym} 620 0 0 1 {name=l32 lab=VSS}
-T {EN nearest the output, it arrives last} 680 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MNA01 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l33 lab=s0a}
-C {lab_pin.sym} 580 150 0 0 {name=l34 lab=b1n}
-C {lab_pin.sym} 620 180 0 1 {name=l35 lab=s0b}
-C {lab_pin.sym} 620 150 0 1 {name=l36 lab=VSS}
-T {three in series at 3x width} 680 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNA02 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l37 lab=s0b}
-C {lab_pin.sym} 580 300 0 0 {name=l38 lab=b0n}
-C {lab_pin.sym} 620 330 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 620 300 0 1 {name=l40 lab=VSS}
-T {as MNA01} 680 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MPO0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=l41 lab=VDDP}
-C {lab_pin.sym} 580 500 0 0 {name=l42 lab=n0}
-C {lab_pin.sym} 620 530 0 1 {name=l43 lab=P0}
-C {lab_pin.sym} 620 500 0 1 {name=l44 lab=VDDP}
-T {drives 4 row NAND2 inputs and 40 um of wire} 680 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNO0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 670 0 1 {name=l45 lab=P0}
-C {lab_pin.sym} 580 700 0 0 {name=l46 lab=n0}
-C {lab_pin.sym} 620 730 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 620 700 0 1 {name=l48 lab=VSS}
-T {half of MPO0, P falls with WLEN} 680 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPA10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l49 lab=VDDP}
-C {lab_pin.sym} 1180 -200 0 0 {name=l50 lab=EN}
-C {lab_pin.sym} 1220 -170 0 1 {name=l51 lab=n1}
-C {lab_pin.sym} 1220 -200 0 1 {name=l52 lab=VDDP}
-T {as MPA00} 1280 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=MPA11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 -230 0 1 {name=l53 lab=VDDP}
-C {lab_pin.sym} 1330 -200 0 0 {name=l54 lab=b1n}
-C {lab_pin.sym} 1370 -170 0 1 {name=l55 lab=n1}
-C {lab_pin.sym} 1370 -200 0 1 {name=l56 lab=VDDP}
-T {as MPA00} 1430 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPA12 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -230 0 1 {name=l57 lab=VDDP}
-C {lab_pin.sym} 1480 -200 0 0 {name=l58 lab=B0}
-C {lab_pin.sym} 1520 -170 0 1 {name=l59 lab=n1}
-C {lab_pin.sym} 1520 -200 0 1 {name=l60 lab=VDDP}
-T {as MPA00} 1580 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNA10 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l61 lab=n1}
-C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=EN}
-C {lab_pin.sym} 1220 30 0 1 {name=l63 lab=s1a}
-C {lab_pin.sym} 1220 0 0 1 {name=l64 lab=VSS}
-T {as MNA00} 1280 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MNA11 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 120 0 1 {name=l65 lab=s1a}
-C {lab_pin.sym} 1180 150 0 0 {name=l66 lab=b1n}
-C {lab_pin.sym} 1220 180 0 1 {name=l67 lab=s1b}
-C {lab_pin.sym} 1220 150 0 1 {name=l68 lab=VSS}
-T {as MNA01} 1280 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNA12 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l69 lab=s1b}
-C {lab_pin.sym} 1180 300 0 0 {name=l70 lab=B0}
-C {lab_pin.sym} 1220 330 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1220 300 0 1 {name=l72 lab=VSS}
-T {as MNA01} 1280 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MPO1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l73 lab=VDDP}
-C {lab_pin.sym} 1180 500 0 0 {name=l74 lab=n1}
-C {lab_pin.sym} 1220 530 0 1 {name=l75 lab=P1}
-C {lab_pin.sym} 1220 500 0 1 {name=l76 lab=VDDP}
-T {as MPO0} 1280 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MNO1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 1 {name=l77 lab=P1}
-C {lab_pin.sym} 1180 700 0 0 {name=l78 lab=n1}
-C {lab_pin.sym} 1220 730 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1220 700 0 1 {name=l80 lab=VSS}
-T {as MNO0} 1280 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPA20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 1 {name=l81 lab=VDDP}
-C {lab_pin.sym} 1780 -200 0 0 {name=l82 lab=EN}
-C {lab_pin.sym} 1820 -170 0 1 {name=l83 lab=n2}
-C {lab_pin.sym} 1820 -200 0 1 {name=l84 lab=VDDP}
-T {as MPA00} 1880 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -200 0 0 {name=MPA21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1970 -230 0 1 {name=l85 lab=VDDP}
-C {lab_pin.sym} 1930 -200 0 0 {name=l86 lab=B1}
-C {lab_pin.sym} 1970 -170 0 1 {name=l87 lab=n2}
-C {lab_pin.sym} 1970 -200 0 1 {name=l88 lab=VDDP}
-T {as MPA00} 2030 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPA22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -230 0 1 {name=l89 lab=VDDP}
-C {lab_pin.sym} 2080 -200 0 0 {name=l90 lab=b0n}
-C {lab_pin.sym} 2120 -170 0 1 {name=l91 lab=n2}
-C {lab_pin.sym} 2120 -200 0 1 {name=l92 lab=VDDP}
-T {as MPA00} 2180 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNA20 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l93 lab=n2}
-C {lab_pin.sym} 1780 0 0 0 {name=l94 lab=EN}
-C {lab_pin.sym} 1820 30 0 1 {name=l95 lab=s2a}
-C {lab_pin.sym} 1820 0 0 1 {name=l96 lab=VSS}
-T {as MNA00} 1880 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MNA21 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 1 {name=l97 lab=s2a}
-C {lab_pin.sym} 1780 150 0 0 {name=l98 lab=B1}
-C {lab_pin.sym} 1820 180 0 1 {name=l99 lab=s2b}
-C {lab_pin.sym} 1820 150 0 1 {name=l100 lab=VSS}
-T {as MNA01} 1880 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MNA22 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l101 lab=s2b}
-C {lab_pin.sym} 1780 300 0 0 {name=l102 lab=b0n}
-C {lab_pin.sym} 1820 330 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1820 300 0 1 {name=l104 lab=VSS}
-T {as MNA01} 1880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=MPO2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l105 lab=VDDP}
-C {lab_pin.sym} 1780 500 0 0 {name=l106 lab=n2}
-C {lab_pin.sym} 1820 530 0 1 {name=l107 lab=P2}
-C {lab_pin.sym} 1820 500 0 1 {name=l108 lab=VDDP}
-T {as MPO0} 1880 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MNO2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 1 {name=l109 lab=P2}
-C {lab_pin.sym} 1780 700 0 0 {name=l110 lab=n2}
-C {lab_pin.sym} 1820 730 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1820 700 0 1 {name=l112 lab=VSS}
-T {as MNO0} 1880 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=MPA30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -230 0 1 {name=l113 lab=VDDP}
-C {lab_pin.sym} 2380 -200 0 0 {name=l114 lab=EN}
-C {lab_pin.sym} 2420 -170 0 1 {name=l115 lab=n3}
-C {lab_pin.sym} 2420 -200 0 1 {name=l116 lab=VDDP}
-T {as MPA00} 2480 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 -200 0 0 {name=MPA31 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2570 -230 0 1 {name=l117 lab=VDDP}
-C {lab_pin.sym} 2530 -200 0 0 {name=l118 lab=B1}
-C {lab_pin.sym} 2570 -170 0 1 {name=l119 lab=n3}
-C {lab_pin.sym} 2570 -200 0 1 {name=l120 lab=VDDP}
-T {as MPA00} 2630 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=MPA32 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -230 0 1 {name=l121 lab=VDDP}
-C {lab_pin.sym} 2680 -200 0 0 {name=l122 lab=B0}
-C {lab_pin.sym} 2720 -170 0 1 {name=l123 lab=n3}
-C {lab_pin.sym} 2720 -200 0 1 {name=l124 lab=VDDP}
-T {as MPA00} 2780 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNA30 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l125 lab=n3}
-C {lab_pin.sym} 2380 0 0 0 {name=l126 lab=EN}
-C {lab_pin.sym} 2420 30 0 1 {name=l127 lab=s3a}
-C {lab_pin.sym} 2420 0 0 1 {name=l128 lab=VSS}
-T {as MNA00} 2480 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MNA31 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 120 0 1 {name=l129 lab=s3a}
-C {lab_pin.sym} 2380 150 0 0 {name=l130 lab=B1}
-C {lab_pin.sym} 2420 180 0 1 {name=l131 lab=s3b}
-C {lab_pin.sym} 2420 150 0 1 {name=l132 lab=VSS}
-T {as MNA01} 2480 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MNA32 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l133 lab=s3b}
-C {lab_pin.sym} 2380 300 0 0 {name=l134 lab=B0}
-C {lab_pin.sym} 2420 330 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 2420 300 0 1 {name=l136 lab=VSS}
-T {as MNA01} 2480 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=MPO3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 470 0 1 {name=l137 lab=VDDP}
-C {lab_pin.sym} 2380 500 0 0 {name=l138 lab=n3}
-C {lab_pin.sym} 2420 530 0 1 {name=l139 lab=P3}
-C {lab_pin.sym} 2420 500 0 1 {name=l140 lab=VDDP}
-T {as MPO0} 2480 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 0 {name=MNO3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 670 0 1 {name=l141 lab=P3}
-C {lab_pin.sym} 2380 700 0 0 {name=l142 lab=n3}
-C {lab_pin.sym} 2420 730 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 2420 700 0 1 {name=l144 lab=VSS}
-T {as MNO0} 2480 660 0 0 0.2 0.2 {}
+--------------------------------------------------------} -40 -620 0 0 0.3 0.3 {}
+C {ipin.sym} -40 0 0 0 {name=p1 lab=B1}
+C {ipin.sym} -40 800 0 0 {name=p2 lab=B0}
+C {ipin.sym} 460 0 0 0 {name=p3 lab=EN}
+C {opin.sym} 1480 0 0 0 {name=p4 lab=P0}
+C {opin.sym} 2700 0 0 0 {name=p5 lab=P1}
+C {opin.sym} 1480 800 0 0 {name=p6 lab=P2}
+C {opin.sym} 2700 800 0 0 {name=p7 lab=P3}
+C {iopin.sym} -40 -300 0 1 {name=p8 lab=VDDP}
+C {iopin.sym} -40 340 0 1 {name=p9 lab=VSS}
+T {Address inverters} 40 -400 0 0 0.3 0.3 {}
+T {address inverter,} 210 -84 0 0 0.18 0.18 {}
+T {off the timing path} 210 -66 0 0 0.18 0.18 {}
+T {minimum, off the} 210 160 0 0 0.18 0.18 {}
+T {timing path} 210 178 0 0 0.18 0.18 {}
+T {P0 NAND3 and driver} 500 -400 0 0 0.3 0.3 {}
+T {NAND3 pull-up, n rises} 610 -124 0 0 0.18 0.18 {}
+T {off the timing path} 610 -106 0 0 0.18 0.18 {}
+T {as MPA00} 850 -124 0 0 0.18 0.18 {}
+T {as MPA00} 1090 -124 0 0 0.18 0.18 {}
+T {EN nearest the output,} 1090 40 0 0 0.18 0.18 {}
+T {it arrives last} 1090 58 0 0 0.18 0.18 {}
+T {three in series} 1090 160 0 0 0.18 0.18 {}
+T {at 3x width} 1090 178 0 0 0.18 0.18 {}
+T {as MNA01} 1090 280 0 0 0.18 0.18 {}
+T {drives 4 row NAND2 inputs} 1390 -84 0 0 0.18 0.18 {}
+T {and 40 um of wire} 1390 -66 0 0 0.18 0.18 {}
+T {half of MPO0,} 1390 160 0 0 0.18 0.18 {}
+T {P falls with WLEN} 1390 178 0 0 0.18 0.18 {}
+T {P1 NAND3 and driver} 1720 -400 0 0 0.3 0.3 {}
+T {as MPA00} 1830 -124 0 0 0.18 0.18 {}
+T {as MPA00} 2070 -124 0 0 0.18 0.18 {}
+T {as MPA00} 2310 -124 0 0 0.18 0.18 {}
+T {as MNA00} 2310 40 0 0 0.18 0.18 {}
+T {as MNA01} 2310 160 0 0 0.18 0.18 {}
+T {as MNA01} 2310 280 0 0 0.18 0.18 {}
+T {as MPO0} 2610 -84 0 0 0.18 0.18 {}
+T {as MNO0} 2610 160 0 0 0.18 0.18 {}
+T {as MPI1} 210 716 0 0 0.18 0.18 {}
+T {as MNI1} 210 960 0 0 0.18 0.18 {}
+T {P2 NAND3 and driver} 500 400 0 0 0.3 0.3 {}
+T {as MPA00} 610 676 0 0 0.18 0.18 {}
+T {as MPA00} 850 676 0 0 0.18 0.18 {}
+T {as MPA00} 1090 676 0 0 0.18 0.18 {}
+T {as MNA00} 1090 840 0 0 0.18 0.18 {}
+T {as MNA01} 1090 960 0 0 0.18 0.18 {}
+T {as MNA01} 1090 1080 0 0 0.18 0.18 {}
+T {as MPO0} 1390 716 0 0 0.18 0.18 {}
+T {as MNO0} 1390 960 0 0 0.18 0.18 {}
+T {P3 NAND3 and driver} 1720 400 0 0 0.3 0.3 {}
+T {as MPA00} 1830 676 0 0 0.18 0.18 {}
+T {as MPA00} 2070 676 0 0 0.18 0.18 {}
+T {as MPA00} 2310 676 0 0 0.18 0.18 {}
+T {as MNA00} 2310 840 0 0 0.18 0.18 {}
+T {as MNA01} 2310 960 0 0 0.18 0.18 {}
+T {as MNA01} 2310 1080 0 0 0.18 0.18 {}
+T {as MPO0} 2610 716 0 0 0.18 0.18 {}
+T {as MNO0} 2610 960 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -120 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 120 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 680 0 0 {name=MPI0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 920 0 0 {name=MNI0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -160 0 0 {name=MPA00 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=MPA01 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -160 0 0 {name=MPA02 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNA00 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 120 0 0 {name=MNA01 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MNA02 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -120 0 0 {name=MPO0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 120 0 0 {name=MNO0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -160 0 0 {name=MPA10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -160 0 0 {name=MPA11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -160 0 0 {name=MPA12 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=MNA10 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 120 0 0 {name=MNA11 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 240 0 0 {name=MNA12 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -120 0 0 {name=MPO1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 120 0 0 {name=MNO1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 640 0 0 {name=MPA20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 640 0 0 {name=MPA21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=MPA22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MNA20 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 920 0 0 {name=MNA21 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MNA22 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 680 0 0 {name=MPO2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 920 0 0 {name=MNO2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 640 0 0 {name=MPA30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 640 0 0 {name=MPA31 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 640 0 0 {name=MPA32 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 800 0 0 {name=MNA30 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 920 0 0 {name=MNA31 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 1040 0 0 {name=MNA32 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 680 0 0 {name=MPO3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 920 0 0 {name=MNO3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 0 0 1 {name=l1 sig_type=std_logic lab=b1n}
+C {lab_wire.sym} 940 -80 0 0 {name=l2 sig_type=std_logic lab=n0}
+C {lab_wire.sym} 1060 60 0 0 {name=l3 sig_type=std_logic lab=s0a}
+C {lab_wire.sym} 1060 180 0 0 {name=l4 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 740 -160 0 0 {name=l5 sig_type=std_logic lab=b1n}
+C {lab_pin.sym} 960 120 0 0 {name=l6 sig_type=std_logic lab=b1n}
+C {lab_pin.sym} 980 -160 0 0 {name=l7 sig_type=std_logic lab=b0n}
+C {lab_pin.sym} 960 240 0 0 {name=l8 sig_type=std_logic lab=b0n}
+C {lab_wire.sym} 2160 -80 0 0 {name=l9 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 2280 60 0 0 {name=l10 sig_type=std_logic lab=s1a}
+C {lab_wire.sym} 2280 180 0 0 {name=l11 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 1680 0 0 0 {name=l12 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1960 -160 0 0 {name=l13 sig_type=std_logic lab=b1n}
+C {lab_pin.sym} 2180 120 0 0 {name=l14 sig_type=std_logic lab=b1n}
+C {lab_pin.sym} 2200 -160 0 0 {name=l15 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 2180 240 0 0 {name=l16 sig_type=std_logic lab=B0}
+C {lab_pin.sym} -40 500 0 0 {name=l17 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} -40 1140 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 800 0 1 {name=l19 sig_type=std_logic lab=b0n}
+C {lab_wire.sym} 940 720 0 0 {name=l20 sig_type=std_logic lab=n2}
+C {lab_wire.sym} 1060 860 0 0 {name=l21 sig_type=std_logic lab=s2a}
+C {lab_wire.sym} 1060 980 0 0 {name=l22 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 460 800 0 0 {name=l23 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 740 640 0 0 {name=l24 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 960 920 0 0 {name=l25 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 980 640 0 0 {name=l26 sig_type=std_logic lab=b0n}
+C {lab_pin.sym} 960 1040 0 0 {name=l27 sig_type=std_logic lab=b0n}
+C {lab_wire.sym} 2160 720 0 0 {name=l28 sig_type=std_logic lab=n3}
+C {lab_wire.sym} 2280 860 0 0 {name=l29 sig_type=std_logic lab=s3a}
+C {lab_wire.sym} 2280 980 0 0 {name=l30 sig_type=std_logic lab=s3b}
+C {lab_pin.sym} 1680 800 0 0 {name=l31 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1960 640 0 0 {name=l32 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2180 920 0 0 {name=l33 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2200 640 0 0 {name=l34 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 2180 1040 0 0 {name=l35 sig_type=std_logic lab=B0}
+N 140 -120 140 0 {}
+N 140 0 140 120 {}
+N 180 -90 180 0 {}
+N 180 0 180 90 {}
+N 180 -150 180 -300 {}
+N 180 -120 200 -120 {}
+N 200 -120 200 -300 {}
+N 180 150 180 340 {}
+N 180 120 200 120 {}
+N 200 120 200 340 {}
+N -40 0 140 0 {}
+N 180 0 300 0 {}
+N 580 -190 580 -300 {}
+N 580 -160 600 -160 {}
+N 600 -160 600 -300 {}
+N 820 -190 820 -300 {}
+N 820 -160 840 -160 {}
+N 840 -160 840 -300 {}
+N 1060 -190 1060 -300 {}
+N 1060 -160 1080 -160 {}
+N 1080 -160 1080 -300 {}
+N 580 -130 580 -80 {}
+N 580 -80 820 -80 {}
+N 820 -80 1060 -80 {}
+N 820 -130 820 -80 {}
+N 1060 -130 1060 -80 {}
+N 1060 -80 1060 -55 {}
+N 1060 -55 1060 -30 {}
+N 1060 30 1060 90 {}
+N 1060 150 1060 210 {}
+N 1060 270 1060 340 {}
+N 1060 0 1080 0 {}
+N 1080 0 1080 120 {}
+N 1080 120 1080 240 {}
+N 1080 240 1080 340 {}
+N 1060 120 1080 120 {}
+N 1060 240 1080 240 {}
+N 540 -160 520 -160 {}
+N 520 -160 520 0 {}
+N 460 0 520 0 {}
+N 520 0 1020 0 {}
+N 780 -160 740 -160 {}
+N 1020 120 960 120 {}
+N 1020 -160 980 -160 {}
+N 1020 240 960 240 {}
+N 1060 -55 1320 -55 {}
+N 1320 -120 1320 -55 {}
+N 1320 -55 1320 120 {}
+N 1360 -90 1360 0 {}
+N 1360 0 1360 90 {}
+N 1360 -150 1360 -300 {}
+N 1360 -120 1380 -120 {}
+N 1380 -120 1380 -300 {}
+N 1360 150 1360 340 {}
+N 1360 120 1380 120 {}
+N 1380 120 1380 340 {}
+N 1360 0 1480 0 {}
+N 1800 -190 1800 -300 {}
+N 1800 -160 1820 -160 {}
+N 1820 -160 1820 -300 {}
+N 2040 -190 2040 -300 {}
+N 2040 -160 2060 -160 {}
+N 2060 -160 2060 -300 {}
+N 2280 -190 2280 -300 {}
+N 2280 -160 2300 -160 {}
+N 2300 -160 2300 -300 {}
+N 1800 -130 1800 -80 {}
+N 1800 -80 2040 -80 {}
+N 2040 -80 2280 -80 {}
+N 2040 -130 2040 -80 {}
+N 2280 -130 2280 -80 {}
+N 2280 -80 2280 -55 {}
+N 2280 -55 2280 -30 {}
+N 2280 30 2280 90 {}
+N 2280 150 2280 210 {}
+N 2280 270 2280 340 {}
+N 2280 0 2300 0 {}
+N 2300 0 2300 120 {}
+N 2300 120 2300 240 {}
+N 2300 240 2300 340 {}
+N 2280 120 2300 120 {}
+N 2280 240 2300 240 {}
+N 1760 -160 1740 -160 {}
+N 1740 -160 1740 0 {}
+N 1680 0 1740 0 {}
+N 1740 0 2240 0 {}
+N 2000 -160 1960 -160 {}
+N 2240 120 2180 120 {}
+N 2240 -160 2200 -160 {}
+N 2240 240 2180 240 {}
+N 2280 -55 2540 -55 {}
+N 2540 -120 2540 -55 {}
+N 2540 -55 2540 120 {}
+N 2580 -90 2580 0 {}
+N 2580 0 2580 90 {}
+N 2580 -150 2580 -300 {}
+N 2580 -120 2600 -120 {}
+N 2600 -120 2600 -300 {}
+N 2580 150 2580 340 {}
+N 2580 120 2600 120 {}
+N 2600 120 2600 340 {}
+N 2580 0 2700 0 {}
+N -40 -300 180 -300 {}
+N 180 -300 200 -300 {}
+N 200 -300 580 -300 {}
+N 580 -300 600 -300 {}
+N 600 -300 820 -300 {}
+N 820 -300 840 -300 {}
+N 840 -300 1060 -300 {}
+N 1060 -300 1080 -300 {}
+N 1080 -300 1360 -300 {}
+N 1360 -300 1380 -300 {}
+N 1380 -300 1800 -300 {}
+N 1800 -300 1820 -300 {}
+N 1820 -300 2040 -300 {}
+N 2040 -300 2060 -300 {}
+N 2060 -300 2280 -300 {}
+N 2280 -300 2300 -300 {}
+N 2300 -300 2580 -300 {}
+N 2580 -300 2600 -300 {}
+N -40 340 180 340 {}
+N 180 340 200 340 {}
+N 200 340 1060 340 {}
+N 1060 340 1080 340 {}
+N 1080 340 1360 340 {}
+N 1360 340 1380 340 {}
+N 1380 340 2280 340 {}
+N 2280 340 2300 340 {}
+N 2300 340 2580 340 {}
+N 2580 340 2600 340 {}
+N 140 680 140 800 {}
+N 140 800 140 920 {}
+N 180 710 180 800 {}
+N 180 800 180 890 {}
+N 180 650 180 500 {}
+N 180 680 200 680 {}
+N 200 680 200 500 {}
+N 180 950 180 1140 {}
+N 180 920 200 920 {}
+N 200 920 200 1140 {}
+N -40 800 140 800 {}
+N 180 800 300 800 {}
+N 580 610 580 500 {}
+N 580 640 600 640 {}
+N 600 640 600 500 {}
+N 820 610 820 500 {}
+N 820 640 840 640 {}
+N 840 640 840 500 {}
+N 1060 610 1060 500 {}
+N 1060 640 1080 640 {}
+N 1080 640 1080 500 {}
+N 580 670 580 720 {}
+N 580 720 820 720 {}
+N 820 720 1060 720 {}
+N 820 670 820 720 {}
+N 1060 670 1060 720 {}
+N 1060 720 1060 745 {}
+N 1060 745 1060 770 {}
+N 1060 830 1060 890 {}
+N 1060 950 1060 1010 {}
+N 1060 1070 1060 1140 {}
+N 1060 800 1080 800 {}
+N 1080 800 1080 920 {}
+N 1080 920 1080 1040 {}
+N 1080 1040 1080 1140 {}
+N 1060 920 1080 920 {}
+N 1060 1040 1080 1040 {}
+N 540 640 520 640 {}
+N 520 640 520 800 {}
+N 460 800 520 800 {}
+N 520 800 1020 800 {}
+N 780 640 740 640 {}
+N 1020 920 960 920 {}
+N 1020 640 980 640 {}
+N 1020 1040 960 1040 {}
+N 1060 745 1320 745 {}
+N 1320 680 1320 745 {}
+N 1320 745 1320 920 {}
+N 1360 710 1360 800 {}
+N 1360 800 1360 890 {}
+N 1360 650 1360 500 {}
+N 1360 680 1380 680 {}
+N 1380 680 1380 500 {}
+N 1360 950 1360 1140 {}
+N 1360 920 1380 920 {}
+N 1380 920 1380 1140 {}
+N 1360 800 1480 800 {}
+N 1800 610 1800 500 {}
+N 1800 640 1820 640 {}
+N 1820 640 1820 500 {}
+N 2040 610 2040 500 {}
+N 2040 640 2060 640 {}
+N 2060 640 2060 500 {}
+N 2280 610 2280 500 {}
+N 2280 640 2300 640 {}
+N 2300 640 2300 500 {}
+N 1800 670 1800 720 {}
+N 1800 720 2040 720 {}
+N 2040 720 2280 720 {}
+N 2040 670 2040 720 {}
+N 2280 670 2280 720 {}
+N 2280 720 2280 745 {}
+N 2280 745 2280 770 {}
+N 2280 830 2280 890 {}
+N 2280 950 2280 1010 {}
+N 2280 1070 2280 1140 {}
+N 2280 800 2300 800 {}
+N 2300 800 2300 920 {}
+N 2300 920 2300 1040 {}
+N 2300 1040 2300 1140 {}
+N 2280 920 2300 920 {}
+N 2280 1040 2300 1040 {}
+N 1760 640 1740 640 {}
+N 1740 640 1740 800 {}
+N 1680 800 1740 800 {}
+N 1740 800 2240 800 {}
+N 2000 640 1960 640 {}
+N 2240 920 2180 920 {}
+N 2240 640 2200 640 {}
+N 2240 1040 2180 1040 {}
+N 2280 745 2540 745 {}
+N 2540 680 2540 745 {}
+N 2540 745 2540 920 {}
+N 2580 710 2580 800 {}
+N 2580 800 2580 890 {}
+N 2580 650 2580 500 {}
+N 2580 680 2600 680 {}
+N 2600 680 2600 500 {}
+N 2580 950 2580 1140 {}
+N 2580 920 2600 920 {}
+N 2600 920 2600 1140 {}
+N 2580 800 2700 800 {}
+N -40 500 180 500 {}
+N 180 500 200 500 {}
+N 200 500 580 500 {}
+N 580 500 600 500 {}
+N 600 500 820 500 {}
+N 820 500 840 500 {}
+N 840 500 1060 500 {}
+N 1060 500 1080 500 {}
+N 1080 500 1360 500 {}
+N 1360 500 1380 500 {}
+N 1380 500 1800 500 {}
+N 1800 500 1820 500 {}
+N 1820 500 2040 500 {}
+N 2040 500 2060 500 {}
+N 2060 500 2280 500 {}
+N 2280 500 2300 500 {}
+N 2300 500 2580 500 {}
+N 2580 500 2600 500 {}
+N -40 1140 180 1140 {}
+N 180 1140 200 1140 {}
+N 200 1140 1060 1140 {}
+N 1060 1140 1080 1140 {}
+N 1080 1140 1360 1140 {}
+N 1360 1140 1380 1140 {}
+N 1380 1140 2280 1140 {}
+N 2280 1140 2300 1140 {}
+N 2300 1140 2580 1140 {}
+N 2580 1140 2600 1140 {}
