@@ -12,7 +12,7 @@ BANK       := signoff/ls_bank.toml
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist seq layout crossings test check clean
+.PHONY: all netlist seq flow layout crossings test check clean
 
 # one typical march run, the checkerboard at VDDL 0.8 V; make check runs all
 all: netlist seq layout
@@ -63,6 +63,16 @@ build/seq/dahram_seq.spice: build/seq/dahram_seq.v scripts/seq_spice.py
 
 build/seq:
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock flow
+# ----------------------------------------------------------------------------
+
+FLOW_HOME  ?= /opt/orfs/flow
+
+# synthesis to routing in build/flow, then STA at the slow and fast corners
+flow:
+	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) $(PYTHON) -m dahram.seqflow
 
 # ----------------------------------------------------------------------------
 # Shifter bank layout
