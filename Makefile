@@ -12,7 +12,7 @@ BANK       := signoff/ls_bank.toml
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist seq flow layout crossings test check clean
+.PHONY: all netlist seq flow layout crossings records datasheet test check clean
 
 # one typical march run, the checkerboard at VDDL 0.8 V; make check runs all
 all: netlist seq layout
@@ -107,6 +107,26 @@ crossings: netlist seq layout
 	signoff sim $(CROSSINGS) wake --out $(CROSS_OUT)/macro
 	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT)/blocks/spec/values.csv \
 	    $(CROSS_OUT)/macro/spec/values.csv -o doc/crossings_table.rst
+
+# ----------------------------------------------------------------------------
+# Model records and datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+RECORDS    := build/records
+
+# the model bench at every corner, then its blocks alone over VDDH and
+# temperature at tt; records.py fits nothing, it reads each run's model.json
+records: netlist seq layout
+	signoff sim $(CONFIG) model -j 5 --out $(RECORDS)/corners
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.62,1.8,1.98 \
+	    --at temp=0,27,70 --at reads=0 -j 5 --out $(RECORDS)/supply
+	$(PYTHON) -m model.records $(RECORDS)/corners $(RECORDS)/supply --doc doc
+
+# power against VDDL and the plots of the datasheet, from the records' runs
+datasheet: records
+	signoff sim $(CONFIG) power --corner tt --at vddl=0.8,1.2,1.8 -j 3 --out $(RECORDS)/power
+	signoff sim $(CONFIG) pdcurrent --corner ff_hot --at vddl=0.8,1.2,1.8 -j 3 --out $(RECORDS)/pdcurrent
+	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) --doc doc
 
 # ----------------------------------------------------------------------------
 # Checks

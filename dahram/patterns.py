@@ -32,6 +32,10 @@ STARTUP_VDDL_AGAIN = 80
 STARTUP_VDDH_AGAIN = 85
 STARTUP_SECOND_RELEASE = 95
 
+# model bench reads, in opposite corners of the array
+MODEL_FIRST = 0
+MODEL_SECOND = 31
+
 POWER_SEED = 1
 POWER_ACCESSES = 32
 
@@ -201,6 +205,14 @@ def wake():
     return Sequence(wake_cycles() + row_reads(contents), contents)
 
 
+def model_read():
+    """Reads after a wake whose words differ in row, column and every bit."""
+    contents = checkerboard()
+    contents[MODEL_FIRST], contents[MODEL_SECOND] = 0x55, 0xAA
+    cycles = wake_cycles() + [read(MODEL_FIRST, 0x55), read(MODEL_SECOND, 0xAA)]
+    return Sequence(cycles, contents)
+
+
 def low_supply():
     words = [0, 3, 28, 31]
     contents = checkerboard()
@@ -266,4 +278,5 @@ SEQUENCES = {
     "power": random_accesses,
     "pdcurrent": toggling_power_down,
     "startup": startup,
+    "model": model_read,
 }

@@ -1,0 +1,32 @@
+dahram model bench read
+* ----------------------------------------------------------------------------
+* model_read.sp  short whole-macro read for the model bench
+* ----------------------------------------------------------------------------
+
+* The model bench runs this body after the sign-off header and the cells'
+* netlist, which holds the drawn bank, so spice/ls_bank.spice is left out.
+
+.include spice/dahram.spice
+.include spice/control.spice
+.include spice/decoder.spice
+.include spice/array.spice
+.include spice/column.spice
+.include spice/wires.spice
+.include build/seq/dahram_seq.spice
+.include benches/bench_cells.spice
+.include benches/supplies.spice
+.include benches/harness.spice
+.include tests/cases/model_stim.spice
+
+.csparam tmax={tclk/20}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 0.5n $&tstop 0 $&tmax
+rusage time
+wrdata model_read.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+
+.end
