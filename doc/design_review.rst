@@ -123,11 +123,13 @@ signoff/pending.
      - medium
      - The leaf schematics were grids of devices joined by labels, so the
        shifter's mirror, diode device and OR stage could not be read.
-     - ls_up, ls_up_fs and ls_down are drawn as wired circuits, pull-ups
-       above pull-downs and the mirror pair side by side. Their netlists
-       were compared with the earlier ones, device by device, after sorting.
-     - The schematics and doc/ls_up_schematic.png. The other leaf cells are
-       not redrawn yet.
+     - Every leaf cell is drawn as a wired circuit, pull-ups above
+       pull-downs and mirror and cross-coupled pairs side by side. Each
+       netlist was compared with the earlier one, device by device, after
+       sorting, and the eleven cells redrawn last gave byte-identical
+       netlists.
+     - The schematics, and doc/ls_up_schematic.png and
+       doc/sense_amp_schematic.png in the datasheet.
    * - R13
      - medium
      - The start-up bench never ramped VDDH from 0 V with VDDL absent, and

@@ -328,3 +328,78 @@ Fix
   time stays open (design review, R11 and section 2.4). rshunt alone was
   tried on one cut march copy (the same timepoints, every cell right) and
   on the low-VDDL copy (both words kept), not on the full sign-off runs.
+
+15 Threshold search stayed at the top of its bracket
+=====================================================
+
+Seen
+  The model bench's conversion-threshold search printed 1.2 V at tt, the
+  top of its bracket, though the shifters converted at every trial.
+
+Cause
+  ``destroy all`` after each transient also removed the search's own
+  vectors, which ``let`` had placed in the transient's plot, so the bracket
+  was read back at its starting values.
+
+Fix
+  Each trial's outcome is copied into a shell variable before the plot is
+  destroyed and read back after it, as the offset search of the saoffset
+  bench does. The search then gave 0.557 V at tt.
+
+16 Read margin compared a capped split with an uncapped sigma
+=============================================================
+
+Seen
+  The model's read margin came out at 2.1 sigma at tt, so the array
+  failure probability was near 1, while the column bench read every one of
+  its 30 samples right with a split of over 700 mV.
+
+Cause
+  The mean split was capped at what the column mux passes to the sense
+  amplifier (941 mV at tt), but its sigma was taken from the cell current's
+  sigma on the uncapped linear growth (437 mV).
+
+Fix
+  The failure tail uses the linear split for both its mean and its sigma,
+  since the cap only limits strong cells and a failing read needs a weak
+  one. The margin at tt is 13.8 sigma.
+
+17 Power grid did not fit the sequencer's core
+==============================================
+
+Seen
+  In the stock flow, the power grid step stopped with PDN-0185 on a core of
+  30 um.
+
+Cause
+  The kit's met5 straps have a pitch of 27.2 um at an offset of 13.6 um, so
+  no strap fits inside a 30 um core.
+
+Fix
+  The core is 50 um square, in a 60 um die.
+
+18 Padding named by Liberty cell
+================================
+
+Seen
+  Detailed placement stopped with DPL-0039.
+
+Cause
+  ``set_placement_padding -masters`` takes master names, and it was given a
+  Liberty cell.
+
+Fix
+  The tie cell's master is named.
+
+19 Delay cells as port buffers
+==============================
+
+Seen
+  The flow placed clkdlybuf4s15_1 on every port, which added 0.44 ns to
+  the half-period path of hdr_on and left 0.98 ns of setup slack.
+
+Cause
+  Port buffering picks its cell by footprint.
+
+Fix
+  BUFFER_PORTS_ARGS names buf_2, and the setup slack is 1.244 ns.
