@@ -122,8 +122,9 @@ records: netlist seq layout
 	    --at temp=0,27,70 --at reads=0 -j 5 --out $(RECORDS)/supply
 	$(PYTHON) -m model.records $(RECORDS)/corners $(RECORDS)/supply --doc doc
 
-# power against VDDL and the plots of the datasheet, from the records' runs
-datasheet: records
+# power against VDDL and the plots of the datasheet; run after make records,
+# whose runs at the five corners the plots read
+datasheet:
 	signoff sim $(CONFIG) power --corner tt --at vddl=0.8,1.2,1.8 -j 3 --out $(RECORDS)/power
 	signoff sim $(CONFIG) pdcurrent --corner ff_hot --at vddl=0.8,1.2,1.8 -j 3 --out $(RECORDS)/pdcurrent
 	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) --doc doc

@@ -88,10 +88,10 @@ class Simulator:
         if done.returncode or FAILED.search(text):
             found = FAILED.search(text)
             raise BenchError(f"ngspice failed in {name} ({found[0].strip() if found else done.returncode}); see {log}")
-        return values(text, log)
+        return values(text)
 
 
-def values(text, where):
+def values(text):
     found = {}
     for name, value in VALUE.findall(text):
         try:
@@ -141,10 +141,13 @@ def core_stages(sim):
 
 
 def thresholds(sim):
+    """Conversion threshold at 0 and 70 C, nan where the shifters fail at the search's top of 1.2 V."""
     found = {}
     for temp in (stages.COLD, stages.HOT):
         printed = sim.run(f"threshold_{int(temp)}c", "benches/model_threshold.sp", temp=temp)
-        found[temp] = one(printed, "threshold_v", f"the threshold run at {temp:g} C")
+        if "threshold_v" not in printed:
+            raise BenchError(f"the threshold run at {temp:g} C printed no threshold_v")
+        found[temp] = printed["threshold_v"][-1]
     return found
 
 
@@ -154,7 +157,7 @@ def bitline(sim):
     for seed in range(1, SAMPLES + 1):
         printed = sim.run(f"bitline_seed{seed}", "benches/model_bitline.sp", seed=seed)
         currents.append(one(printed, "cell_ua", f"bitline sample {seed}"))
-    mean, sigma = mean_and_sigma(currents, "the cell current")
+    sigma = mean_and_sigma(currents, "the cell current")[1]
     return one(nominal, "cell_ua", "the bitline run"), one(nominal, "bitline_ff", "the bitline run"), sigma
 
 
@@ -235,7 +238,11 @@ def main():
     # The whole-macro reads need nothing from the block runs, so they run
     # beside them, each as one more single-threaded ngspice. The records
     # leave them out, to sweep VDDH and temperature on the blocks alone.
-    wanted = os.environ.get("SIGNOFF_READS", "1") != "0"
+    try:
+        wanted = float(os.environ.get("SIGNOFF_READS", "1")) != 0
+    except ValueError:
+        print(f"model bench failed: SIGNOFF_READS is {os.environ['SIGNOFF_READS']!r}, not a number", file=sys.stderr)
+        return 1
     with ThreadPoolExecutor(max_workers=1) as pool:
         reading = pool.submit(macro_reads, sim) if wanted else None
         try:
@@ -245,8 +252,10 @@ def main():
             print(f"model bench failed: {error}", file=sys.stderr)
             return 1
 
+    # a threshold the search could not find leaves the minimum VDDL unprinted
+    ends = [stages.min_vddl_v(parameters, temp) for temp in (stages.COLD, stages.HOT)]
     figures = {
-        "min_vddl_v": max(stages.min_vddl_v(parameters, temp) for temp in (stages.COLD, stages.HOT)),
+        "min_vddl_v": max(ends) if all(map(math.isfinite, ends)) else math.nan,
         "split_mv": stages.split_mv(parameters, parameters.develop_ns),
         "offset_mean_mv": parameters.offset_mean_mv,
         "offset_sigma_mv": parameters.offset_sigma_mv,

@@ -7,6 +7,7 @@ import json
 import math
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 from model import stages
@@ -202,7 +203,7 @@ def document(corners, supply, made):
         "the model bench's threshold runs at 0 and 70 C.",
         "", min_vddl_table(corners), "",
     ]
-    return "\n".join(parts)
+    return "\n".join(textwrap.fill(part, 76) if len(part) > 76 and "  " not in part else part for part in parts)
 
 
 def main(argv=None):

@@ -43,7 +43,7 @@ def shifter_plot(corners, path):
         for axes, key in ((up, "up"), (down, "down")):
             points = record["runs"][key]
             fit = record["model"].up if key == "up" else record["model"].down
-            sweep = [0.75 + 0.01 * step for step in range(106)]
+            sweep = [0.8 + 0.01 * step for step in range(101)]
             line, = axes.plot(sweep, [fit.delay_ns(vddl) for vddl in sweep], label=name)
             axes.plot([vddl for vddl, _ in points], [ns for _, ns in points], "o", color=line.get_color(), markersize=4)
     up.set_title("CLK up-shifter, rising", fontsize=9)
@@ -59,10 +59,11 @@ def shifter_plot(corners, path):
 def offset_plot(corners, path):
     figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
     bins = [-30 + 2.5 * step for step in range(25)]
-    for name in CORNERS:
-        axes.hist(corners[name]["runs"]["offset_mv"], bins=bins, histtype="step", linewidth=1.2, label=name)
+    samples = [corners[name]["runs"]["offset_mv"] for name in CORNERS]
+    labels = [f"{name}, sigma {corners[name]['model'].offset_sigma_mv:.1f} mV" for name in CORNERS]
+    axes.hist(samples, bins=bins, stacked=True, label=labels)
     axes.set_xlabel("sense amplifier offset (mV)")
-    axes.set_ylabel("samples of 30")
+    axes.set_ylabel("samples, 30 at each corner")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, path)
@@ -74,6 +75,7 @@ def offset_plot(corners, path):
 
 def butterfly(folder):
     """Run the SNM deck once, nominal, with the header and cells of the model bench's tt run."""
+    folder = Path(folder).resolve()
     body = (ROOT / "benches/snm.sp").read_text().split("\n", 1)[1]
     body = body.replace("rusage time\n", "rusage time\nwrdata butterfly.dat dc1.v(xcell.qb) dc1.v(xcell.q) v(xcell.qb) v(xcell.q)\n", 1)
     with tempfile.TemporaryDirectory() as work:
@@ -81,7 +83,7 @@ def butterfly(folder):
         deck.write_text(f"* butterfly\n{Path(folder, 'header.spice').read_text()}"
                         f".include {Path(folder, 'cells.spice')}\n{body}")
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(Path(folder).parent.parent.parent / "spice"),
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent.parent / "spice"),
                                        PDK="sky130A"))
         found = re.search(r"read_snm_mv = (\S+)", done.stdout)
         table = Path(work, "butterfly.dat")

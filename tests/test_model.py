@@ -157,7 +157,7 @@ def test_shifter_takes_clk_and_the_slower_down_edge():
 
 def test_values_of_a_log():
     text = "offset_mv = -1.25\nthreshold_v = nan\nNo. of Data Rows : 12\nsplit_mv = 1e+03\n"
-    found = bench.values(text, "log")
+    found = bench.values(text)
     assert found["offset_mv"] == [-1.25]
     assert found["split_mv"] == [1000.0]
     with pytest.raises(bench.BenchError):
@@ -167,7 +167,7 @@ def test_values_of_a_log():
 
 
 def test_garbled_value_is_missing():
-    found = bench.values("cell_ua = 1.2.3\n", "log")
+    found = bench.values("cell_ua = 1.2.3\n")
     with pytest.raises(bench.BenchError):
         bench.one(found, "cell_ua", "log")
 
@@ -230,3 +230,39 @@ def test_records_show_a_wrong_read_instead_of_its_error():
     corners["ss_cold"]["reads"]["1.2"] = [3, math.nan]
     table = records.comparison_table(corners)
     assert "3 bits wrong" in table
+
+
+def under_signoff(folder, monkeypatch):
+    """The settings that signoff gives a command bench, with an empty netlist."""
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    for name, value in (("HEADER", header), ("NETLIST", header), ("DIR", folder), ("VDD", "1.8"),
+                        ("TEMP", "27"), ("TCLK", "1e-7"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+@pytest.mark.parametrize("given, reads", [("0", False), ("0.0", False), ("1", True), (None, True)])
+def test_bench_leaves_out_the_reads_only_when_told(tmp_path, monkeypatch, capsys, given, reads):
+    under_signoff(tmp_path, monkeypatch)
+    if given is None:
+        monkeypatch.delenv("SIGNOFF_READS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_READS", given)
+    runs = {"up": [], "down": [], "core": {}, "offset_mv": []}
+    monkeypatch.setattr(bench, "characterise", lambda sim: (parameters(), runs))
+    monkeypatch.setattr(bench, "macro_reads", lambda sim: {v: (0, 10.0) for v in bench.READ_VDDL})
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    assert ("access_error_pct" in printed) == reads
+    assert "min_vddl_v = 0.6" in printed
+
+
+@pytest.mark.parametrize("cold, hot", [(math.nan, 0.6), (0.6, math.nan)])
+def test_bench_prints_no_minimum_vddl_without_a_threshold(tmp_path, monkeypatch, capsys, cold, hot):
+    under_signoff(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_READS", "0")
+    runs = {"up": [], "down": [], "core": {}, "offset_mv": []}
+    chosen = parameters(threshold_cold_v=cold, threshold_hot_v=hot)
+    monkeypatch.setattr(bench, "characterise", lambda sim: (chosen, runs))
+    assert bench.main() == 0
+    assert "min_vddl_v" not in capsys.readouterr().out
