@@ -52,65 +52,58 @@ read and PD.
 
 ## 3 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit
-e1e84a9, which ran `signoff run` on signoff/dahram.toml and
-signoff/ls_bank.toml. The whole-macro benches simulate the extracted shifter
-bank and the schematic netlists of every other block, at the corners tt,
-ss_cold, ff_hot, sf_cold and fs_hot. The mismatch rows are schematic (the
-shifter's on the extracted bank). signoff's notes call a row of this
-configuration "met on the schematic", but the run decks hold the bank's
-extracted netlist with its 530 wiring capacitors. There is no model yet. The
-worst corner of each row is given.
+The datasheet (doc/datasheet.rst) gives every row of the specification and
+of the project with its limit, worst figure, corner and source, with the
+plots of access time, shifter delay, the bitcell's butterfly, the sense
+amplifier's offset, power and the minimum VDDL. The table below gives the
+worst figure of each row. Run A is the clean clone CI run of commit e1e84a9
+(the whole-macro benches simulate the extracted shifter bank and the
+schematic netlists of every other block; the circuits are unchanged since),
+run B the `make records` run of commit 05a1c8d, which ran the model bench at
+the five corners, and run C a `signoff sim` run of the seqbench and seqflow
+benches at the same commit.
 
-| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Status |
-|----------------------------|-----------------|-----------------------|--------------------------------|------------|--------|
-| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | met    |
-| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | met    |
-| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | met    |
-| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
-| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | met    |
-| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | met    |
-| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | open   |
-| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | met    |
-| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
-| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | met    |
-| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | met    |
-| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | met    |
-| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | met    |
-| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | met    |
+| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Run | Status |
+|----------------------------|-----------------|-----------------------|--------------------------------|------------|-----|--------|
+| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
+| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | A   | met    |
+| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
+| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
+| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
+| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | A   | met    |
+| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
+| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | A   | met    |
+| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | A   | met    |
+| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | A   | met    |
+| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | A   | met    |
+| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | A   | open   |
+| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | A   | met    |
+| model_error_pct            | at most 15 %    | 6.30 %                | ss_cold, VDDL 1.8 V            | model      | B   | met    |
+| sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        | C   | met    |
+| sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        | C   | met    |
+| sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     | C   | met    |
+| sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     | C   | met    |
+| sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     | C   | met    |
+| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
+| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
+| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | A   | met    |
+| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | A   | met    |
+| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | A   | met    |
+| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | A   | met    |
+| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | A   | met    |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | A   | met    |
+| model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted | B   | met    |
+| min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      | B   | met    |
+| array_fail_log10           | at most -9      | -21.1                 | fs_hot                         | model      | B   | met    |
 
-The drawn bank (doc/ls_bank_layout.png) is 207.9 um by 25.7 um, with no DRC
-error in the kit's KLayout deck or Magic's rules, and its 186 devices and 20
-ports match the schematic. READY crossed VDDL/2 between 41.2 ns (ss_cold)
-and 46.4 ns (ff_hot) before the second rising edge after release in the wake
-and retention benches. At VDDL 1.8 V and tt the access time is 4.92 ns. In
-power-down at ff_hot, 0.113 uA of the 0.239 uA flows from VDDL. The offset
-mean lies between -0.98 mV and -1.27 mV, so the split at SAE clears six
-sigma of the offset plus its mean (56.0 mV at ff_hot) by more than ten
-times at every corner. The short benches of every block also met their rows
-at eight crossings of the ranges, and the whole-macro wake bench read every
-row right there at VDDL 0.8 V and 1.8 V (doc/crossings.rst, runs of `signoff
-sim` outside CI). The split at SAE against the offset, corner by corner, is in
-section 3 of doc/design_review.rst.
-
-Two items stay open in signoff/pending with their figures:
+The model's access time agrees with the short whole-macro reads within
+6.3 % at every corner and VDDL (the model records, doc/records.rst, from
+`make records`). Two items stay open in signoff/pending with their figures:
 - low_vddl_errors, a stretch row. Words 0 and 3 were written right at VDDL
   0.6 V and then flipped in one simulator step with their wordlines low
   (design failures, sections 13 and 14).
-- CI time. The clean clone run took 92.3 minutes of wall time, against 60
-  minutes. The locked rows alone need 71 minutes of eight cores with the
-  simulator settings that keep every cell (design review, section 2.4).
-
-The model, the sequencer's bench, reset test and flow have no figures yet, so
-model_error_pct and the five sequencer rows are open, as are the parts listed
-in signoff/pending.
+- CI time, above its limit of 60 minutes with the locked rows (design
+  review, section 2.4).
 
 ## 4 Use
 
@@ -122,6 +115,10 @@ The commands below build and check the macro.
 | `make layout`    | draws the shifter bank with `layout/ls_bank.tcl` into build/layout          |
 | `make check`     | the project's tests, then `signoff run` on signoff/ls_bank.toml and signoff/dahram.toml side by side, as CI runs it |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI, into doc/crossings_table.rst |
+| `make flow`      | takes the sequencer through the stock OpenROAD flow into build/flow and prints its route violations and slacks |
+| `make records`   | the model bench at every corner and its blocks over VDDH and temperature, outside CI, into doc/records.rst and two plots |
+| `make datasheet` | after `make records`, power against VDDL and the datasheet's other plots, outside CI |
+| `python3 -m dahram.seqbench` | the sequencer's self-checking bench and reset test in Icarus |
 
 `.ci/run` installs what CI needs and calls `make check`. `make check` runs all
 17 march runs of the sign-off, where `make` runs one.
@@ -138,8 +135,41 @@ The flow needs the tools below, all on the machine image.
 | Magic            | draws the shifter bank; with Netgen, extraction and LVS in the sign-off |
 | KLayout          | the kit's DRC deck in the sign-off, and the layout plot          |
 | ngspice          | every bench                                                      |
-| Python 3, pytest | stimulus, waveform checks and their tests                        |
+| Icarus Verilog   | the sequencer's bench and reset test, and the behavioural model's test |
+| OpenROAD flow    | the stock sky130hd flow for the sequencer, in $FLOW_HOME         |
+| Python 3, pytest | stimulus, waveform checks, the model and their tests             |
+| matplotlib       | the plots of the records and the datasheet, outside CI (PyPI)    |
+| Xvfb, ImageMagick | the schematic pictures (scripts/schematic_png.sh), outside CI   |
 | SKY130 PDK       | device models, Magic technology and sky130_fd_sc_hd cells under $PDK_ROOT |
+
+## 6 Behavioural model
+
+verilog/dahram.v is a Verilog-2005 model of the macro for simulations of the
+system around it. Its module `dahram` has the pins of section 2 in the same
+order. Each rising edge of CLK in RUN is one access, with WE, A4..A0 and
+DIN7..DIN0 sampled at that edge. Read data appears on DOUT right after the
+edge, because no access time is modelled. The table below gives the pin
+behaviour.
+
+| Condition                          | DOUT7..DOUT0              | READY   | Array                                 |
+|------------------------------------|---------------------------|---------|---------------------------------------|
+| PD high                            | 0 from the moment PD rises | 0      | kept                                  |
+| first rising edge after PD falls   | 0                         | 0       | no access                             |
+| from the following falling edge    | 0 until the first read    | 1       | accesses from the second rising edge  |
+| read, WE low                       | the addressed word        | 1       | kept                                  |
+| write, WE high                     | held from the last read   | 1       | DIN written                           |
+| VDDL not at 1                      | unknown                   | unknown | kept, PD read as high                 |
+| VDDH not at 1 or VSS not at 0      | unknown                   | unknown | lost                                  |
+
+The supply pins must be tied to supply1 (VDDL, VDDH) and supply0 (VSS) nets.
+PD must be high once before the first access, as on the chip, because the
+sequencer's flops start unknown. An unknown CLK, WE or address makes the read
+data unknown, and also the written word (every word, for an unknown address).
+The model prints a warning when PD changes while CLK is not low. A testbench
+can preload the array through the memory `words`, where index 0 to 31 is the
+word address and bit 0 is DIN0.
+
+## 7 Sign-off
 
 Only the last line of `signoff run`, SIGNOFF PASS, means the macro is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
