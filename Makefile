@@ -115,10 +115,12 @@ crossings: netlist seq layout
 RECORDS    := build/records
 
 # the model bench at every corner, then its blocks alone over VDDH and
-# temperature at tt; records.py fits nothing, it reads each run's model.json
+# temperature at tt; records.py fits nothing, it reads each run's model.json.
+# The second sim leaves the whole-macro reads out, so the rows on them get
+# no figure and signoff sim exits 1; records.py fails on any missing run.
 records: netlist seq layout
 	signoff sim $(CONFIG) model -j 5 --out $(RECORDS)/corners
-	signoff sim $(CONFIG) model --corner tt --at vdd=1.62,1.8,1.98 \
+	-signoff sim $(CONFIG) model --corner tt --at vdd=1.62,1.8,1.98 \
 	    --at temp=0,27,70 --at reads=0 -j 5 --out $(RECORDS)/supply
 	$(PYTHON) -m model.records $(RECORDS)/corners $(RECORDS)/supply --doc doc
 
