@@ -181,9 +181,12 @@ project's own with its limit, its worst figure over the five corners (tt,
 ss_cold, ff_hot, sf_cold, fs_hot), and its source. Run A is the clean clone
 CI run of commit e1e84a9, whose circuits are the ones described here (the
 later redrawn schematics give byte-identical netlists). Run B is the
-``make records`` run of commit 05a1c8d, which ran the model bench at the
+``make records`` run of commit e22c9f6, which ran the model bench at the
 five corners. Run C is a ``signoff sim`` run of the seqbench and seqflow
-benches at commit 05a1c8d.
+benches at commit e22c9f6. Run D is the pair of ``signoff sim`` runs of
+the power and pdcurrent benches at VDDL 0.8, 1.2 and 1.8 V that
+``make datasheet`` makes, run on the circuits of commit 05a1c8d, which are
+those of commit e22c9f6.
 
 .. list-table::
    :header-rows: 1
@@ -458,11 +461,12 @@ bench, at the corner of the worst error.
      - 6.90 ns
      - -6.3 %
 
-The model reads 2 % to 6 % fast at every corner at VDDL 1.8 V. Its read-path
-run feeds VDDP from an ideal source and the whole macro from the header, so
-the header's drop is the most likely part of the difference. The records of
-the model, from 0.6 V to 1.8 V at every corner, are in the model records
-document.
+The model reads 4.1 % to 6.3 % fast at VDDL 1.8 V at every corner. Its
+read-path run feeds VDDP from an ideal source, where the whole macro feeds
+it through the header, and that difference was not measured. The records
+of the model, from 0.6 V to 1.8 V at every corner, with the read-failure
+probability against VDDH and temperature, are in the model records,
+sections 1 to 3.
 
 7 Level shifters
 ================
@@ -511,9 +515,33 @@ The schematic of the sense amplifier is shown below.
 
 The plot below shows the average power at tt and 10 MHz with random reads
 and writes, and the power-down current at ff_hot with the inputs toggling,
-against VDDL (runs of the power and pdcurrent benches, extracted).
+against VDDL (run D, extracted).
 
 .. image:: power_vddl.png
+
+The table below gives the same figures, with the share of the power-down
+current that flows from VDDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - VDDL
+     - Power, tt
+     - Power-down current, ff_hot
+     - From VDDL
+   * - 0.8 V
+     - 75.0 uW
+     - 0.204 uA
+     - 0.078 uA
+   * - 1.2 V
+     - 77.5 uW
+     - 0.215 uA
+     - 0.090 uA
+   * - 1.8 V
+     - 82.1 uW
+     - 0.239 uA
+     - 0.113 uA
 
 10 Layout
 =========

@@ -52,14 +52,14 @@ read and PD.
 
 ## 3 Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification and
+The dahram datasheet, in doc/, gives every row of the specification and
 of the project with its limit, worst figure, corner and source, with the
 plots of access time, shifter delay, the bitcell's butterfly, the sense
 amplifier's offset, power and the minimum VDDL. The table below gives the
 worst figure of each row. Run A is the clean clone CI run of commit e1e84a9
 (the whole-macro benches simulate the extracted shifter bank and the
 schematic netlists of every other block; the circuits are unchanged since),
-run B the `make records` run of commit 05a1c8d, which ran the model bench at
+run B the `make records` run of commit e22c9f6, which ran the model bench at
 the five corners, and run C a `signoff sim` run of the seqbench and seqflow
 benches at the same commit.
 
@@ -97,7 +97,7 @@ benches at the same commit.
 | array_fail_log10           | at most -9      | -21.1                 | fs_hot                         | model      | B   | met    |
 
 The model's access time agrees with the short whole-macro reads within
-6.3 % at every corner and VDDL (the model records, doc/records.rst, from
+6.3 % at every corner and VDDL (the model records, section 1, from
 `make records`). Two items stay open in signoff/pending with their figures:
 - low_vddl_errors, a stretch row. Words 0 and 3 were written right at VDDL
   0.6 V and then flipped in one simulator step with their wordlines low
