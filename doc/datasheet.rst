@@ -178,15 +178,15 @@ of the sign-off runs at VDDL 0.8 V.
 
 The table below gives every row of the specification and every row of the
 project's own with its limit, its worst figure over the five corners (tt,
-ss_cold, ff_hot, sf_cold, fs_hot), and its source. Run A is the clean clone
-CI run of commit e1e84a9, whose circuits are the ones described here (the
-later redrawn schematics give byte-identical netlists). Run B is the
-``make records`` run of commit e22c9f6, which ran the model bench at the
-five corners. Run C is a ``signoff sim`` run of the seqbench and seqflow
-benches at commit e22c9f6. Run D is the pair of ``signoff sim`` runs of
-the power and pdcurrent benches at VDDL 0.8, 1.2 and 1.8 V that
-``make datasheet`` makes, run on the circuits of commit 05a1c8d, which are
-those of commit e22c9f6.
+ss_cold, ff_hot, sf_cold, fs_hot), and its source. Every figure comes from
+run A, the clean clone CI run of commit dafbc54, which ran ``signoff run``
+on the macro's and the drawn bank's configurations and ended SIGNOFF PASS
+for both. Run B is the ``make records`` run of commit e22c9f6, which ran
+the model bench at the five corners with the same figures as run A, and
+from which the model's plots and records come. Run C is the pair of
+``signoff sim`` runs of the power and pdcurrent benches at VDDL 0.8, 1.2
+and 1.8 V that ``make datasheet`` makes, run on the circuits of commit
+05a1c8d, which are those of commit dafbc54.
 
 .. list-table::
    :header-rows: 1
@@ -275,37 +275,37 @@ those of commit e22c9f6.
      - 6.30 %
      - ss_cold, VDDL 1.8 V
      - model against extracted
-     - B
+     - A
    * - sequencer_bench_failures
      - 0 failures
      - 0 failures
      - RTL, 25,167 comparisons
      - RTL
-     - C
+     - A
    * - sequencer_reset_unknowns
      - 0 outputs
      - 0 outputs
      - RTL
      - RTL
-     - C
+     - A
    * - sequencer_route_violations
      - 0
      - 0
      - stock flow, sky130hd
      - routed
-     - C
+     - A
    * - sequencer_setup_slack_ns
      - at least 0 ns
      - 1.244 ns
      - slow corner, 5 % derate
      - routed
-     - C
+     - A
    * - sequencer_hold_slack_ns
      - at least 0 ns
      - 33.976 ns
      - slow corner, 5 % derate
      - routed
-     - C
+     - A
    * - address_errors (project)
      - 0 bits
      - 0 bits
@@ -359,19 +359,19 @@ those of commit e22c9f6.
      - 0 bits
      - every corner, VDDL 0.8, 1.2 and 1.8 V
      - extracted
-     - B
+     - A
    * - min_vddl_v (project)
      - at most 0.8 V
      - 0.659 V
      - sf_cold, 0 C
      - model
-     - B
+     - A
    * - array_fail_log10 (project)
      - at most -9
      - -21.1
      - fs_hot
      - model
-     - B
+     - A
 
 The drawn bank's own configuration holds bank_delay_ns at most 15 ns, met
 at 5.46 ns (ss_cold, VDDL 0.8 V, extracted, run A), with no DRC error and
@@ -497,7 +497,11 @@ bitlines at VDDH, is shown below (a nominal run of the SNM bench's deck).
 .. image:: snm_butterfly.png
 
 The sense amplifier's offset over 30 fixed-seed samples at each corner, from
-the model bench (run B, schematic), is shown below.
+the model bench (run B, schematic), is shown below. The model takes its
+offset mean and sigma, and the cell current's sigma, from these mismatch
+runs inside the model bench (seeds 1 to 30), not from Pelgrom's law. At
+ff_hot the offset sigma is 9.12 mV both there and in the saoffset bench's
+30 samples of run A.
 
 .. image:: sa_offset.png
 
@@ -515,7 +519,7 @@ The schematic of the sense amplifier is shown below.
 
 The plot below shows the average power at tt and 10 MHz with random reads
 and writes, and the power-down current at ff_hot with the inputs toggling,
-against VDDL (run D, extracted).
+against VDDL (run C, extracted).
 
 .. image:: power_vddl.png
 

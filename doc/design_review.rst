@@ -176,10 +176,11 @@ signoff/pending.
 -------------------------
 
 The table below gives the processor time of ngspice's analysis in each
-run of the clean clone CI run of commit e1e84a9, as ``rusage time`` printed
-it in the run logs (the first settings, the extracted shifter bank in every
-whole-macro bench). Parsing and model set-up, about 13 s a whole-macro run,
-are not in it.
+run of the clean clone CI run of commit dafbc54, as ``rusage time``
+printed it in the run logs (the first settings, the extracted shifter bank
+in every whole-macro bench). Parsing and model set-up, about 13 s a
+whole-macro run, are not in it. A run of the model bench is the sum of
+its block runs and its three whole-macro reads.
 
 .. list-table::
    :header-rows: 1
@@ -191,40 +192,44 @@ are not in it.
      - CPU minutes, all runs
    * - march
      - 17
-     - 26.2
-     - 382.9
+     - 25.0
+     - 373.8
    * - startup
      - 5
-     - 16.6
-     - 74.4
+     - 21.5
+     - 86.2
+   * - model
+     - 5
+     - 13.8
+     - 70.0
    * - retention
      - 5
-     - 12.8
-     - 61.5
+     - 12.0
+     - 58.3
    * - wake
      - 5
-     - 7.9
-     - 40.2
+     - 8.1
+     - 41.6
    * - power
      - 1
      - (not run at ss_cold)
-     - 14.9
+     - 14.6
    * - pdcurrent
      - 2
      - (not run at ss_cold)
-     - 8.0
+     - 7.6
    * - lowv
      - 1
      - (not run at ss_cold)
-     - 11.0
+     - 10.7
    * - shifter
      - 40
      - 0.5
-     - 16.3
+     - 17.2
    * - snm
      - 300
      - 0.0
-     - 1.3
+     - 1.5
    * - saoffset
      - 150
      - 0.0
@@ -232,24 +237,23 @@ are not in it.
    * - column
      - 150
      - 0.0
-     - 2.1
+     - 2.5
    * - writemargin
      - 150
      - 0.0
-     - 0.7
+     - 0.8
 
-The benches took 613.5 CPU-minutes of analysis, and the whole
-``.ci/run`` took 92.3 minutes (5,538 s) of wall time on 8 cores, with 633
-CPU-minutes of user time in all; the planted fault's two runs came after
-the benches and took 260 s. The march alone took 382.9 CPU-minutes. The
-same benches, circuits and settings took 732 CPU-minutes in the clean
-clone CI run of commit 050b02c (484 for the march, 34.2 for its slowest
-run at ss_cold). During the first part of that run the whole-macro
-crossings runs shared the machine, and this run had it to itself, so the
-difference is most likely the machine's load, not the extracted bank it
-was put down to then. The saoffset figure covers only the last step of
-each search, because ``rusage time`` after a reset counts the last circuit
-alone. The limit of 60 minutes is not met.
+The benches took 685.1 CPU-minutes of analysis, and the whole ``.ci/run``
+took 96.8 minutes (5,806 s) of wall time on 8 cores. The sign-off's
+benches took 5,521 s, and the two planted faults that CI runs came after
+them and took 272 s. The seqbench and seqflow benches add no ngspice time;
+the stock flow took 95 s of wall time on two cores. The march alone took
+373.8 CPU-minutes, against 382.9 in the clean clone CI run of commit
+e1e84a9 on the same circuits and settings, and the start-up bench 86.2
+against 74.4, so the same runs vary by about 15 % with the machine's
+load. The saoffset figure, and the offset searches inside the model bench,
+cover only the last step of each search, because ``rusage time`` after a
+reset counts the last circuit alone. The limit of 60 minutes is not met.
 
 2.2 Trials of simulator settings
 --------------------------------
@@ -601,12 +605,13 @@ The locked rows need 17 march runs: bit_errors takes patterns 1 and 2 at
 the five corners, function_tt adds both at VDDL 1.8 V at tt, and access_ns
 adds pattern 0 at the five corners. That is 12 runs of 66.5 cycles and 5
 of 34.5, 970.5 cycles of the whole macro on transistors at 10 MHz. In the
-clean clone CI run of commit e1e84a9 they took 382.9 CPU-minutes of
-analysis, 47.9 minutes of all eight cores. The benches of the other locked
-rows (startup, retention, power, pdcurrent, lowv, shifter and snm) took
-187.4 CPU-minutes more, so the locked rows alone need 570.3 CPU-minutes,
-71.3 minutes of eight cores with nothing lost to set-up, the build, the
-planted fault or the packing of runs onto cores.
+clean clone CI run of commit dafbc54 they took 373.8 CPU-minutes of
+analysis, 46.7 minutes of all eight cores. The benches of the other locked
+rows (startup, retention, power, pdcurrent, lowv, shifter, snm and the
+model bench of model_error_pct) took 266.1 CPU-minutes more, so the locked
+rows alone need 639.9 CPU-minutes, 80.0 minutes of eight cores with
+nothing lost to set-up, the build, the planted faults or the packing of
+runs onto cores.
 
 A march cycle costs what its two bursts cost. In a copy of the first
 cut's tt march deck (pattern 1, first settings) 7,407 of the 18,726
@@ -628,7 +633,11 @@ first wake from VDDP at 0 V would still be simulated.
 
 So with the locked rows, eight cores and the settings that keep every
 cell, CI cannot come under 60 minutes; the ``ci_time`` row stays open
-with the figure of the last clean clone run, 92.3 minutes.
+with the figure of the last clean clone run, 96.8 minutes. For the same
+reason the model bench's planted fault is planted at a release only:
+signoff reruns a fault's row at every corner after all other checks,
+with the cores shared among the three faults, so it would add about 25
+minutes to CI.
 
 3 Split against offset
 ======================

@@ -56,54 +56,56 @@ The dahram datasheet, in doc/, gives every row of the specification and
 of the project with its limit, worst figure, corner and source, with the
 plots of access time, shifter delay, the bitcell's butterfly, the sense
 amplifier's offset, power and the minimum VDDL. The table below gives the
-worst figure of each row. Run A is the clean clone CI run of commit e1e84a9
-(the whole-macro benches simulate the extracted shifter bank and the
-schematic netlists of every other block; the circuits are unchanged since),
-run B the `make records` run of commit e22c9f6, which ran the model bench at
-the five corners, and run C a `signoff sim` run of the seqbench and seqflow
-benches at the same commit.
+worst figure of each row from the clean clone CI run of commit dafbc54,
+which ran `signoff run` on both configurations and ended SIGNOFF PASS for
+each. The whole-macro benches simulate the extracted shifter bank and the
+schematic netlists of every other block. The model's plots and records come
+from the `make records` run of commit e22c9f6, whose figures at the five
+corners are the same as those of the CI run.
 
-| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Run | Status |
-|----------------------------|-----------------|-----------------------|--------------------------------|------------|-----|--------|
-| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
-| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | A   | met    |
-| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
-| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
-| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
-| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | A   | met    |
-| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | A   | met    |
-| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | A   | met    |
-| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | A   | met    |
-| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | A   | met    |
-| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | A   | met    |
-| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | A   | open   |
-| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | A   | met    |
-| model_error_pct            | at most 15 %    | 6.30 %                | ss_cold, VDDL 1.8 V            | model      | B   | met    |
-| sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        | C   | met    |
-| sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        | C   | met    |
-| sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     | C   | met    |
-| sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     | C   | met    |
-| sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     | C   | met    |
-| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
-| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | A   | met    |
-| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | A   | met    |
-| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | A   | met    |
-| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | A   | met    |
-| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | A   | met    |
-| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | A   | met    |
-| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | A   | met    |
-| model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted | B   | met    |
-| min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      | B   | met    |
-| array_fail_log10           | at most -9      | -21.1                 | fs_hot                         | model      | B   | met    |
+| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Status |
+|----------------------------|-----------------|-----------------------|--------------------------------|------------|--------|
+| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | met    |
+| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | met    |
+| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
+| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | met    |
+| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
+| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | met    |
+| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | met    |
+| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | open   |
+| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | met    |
+| model_error_pct            | at most 15 %    | 6.30 %                | ss_cold, VDDL 1.8 V            | model      | met    |
+| sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        | met    |
+| sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        | met    |
+| sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     | met    |
+| sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     | met    |
+| sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     | met    |
+| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
+| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
+| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | met    |
+| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | met    |
+| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | met    |
+| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | met    |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | met    |
+| model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted | met    |
+| min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      | met    |
+| array_fail_log10           | at most -9      | -21.1                 | fs_hot                         | model      | met    |
 
 The model's access time agrees with the short whole-macro reads within
-6.3 % at every corner and VDDL (the model records, section 1, from
-`make records`). Two items stay open in signoff/pending with their figures:
+6.3 % at every corner and VDDL (the model records, section 1). The planted
+fault of the model bench runs at a release only, because with signoff's
+share of cores for each fault it would add about 25 minutes to CI. Two
+items stay open in signoff/pending with their figures:
 - low_vddl_errors, a stretch row. Words 0 and 3 were written right at VDDL
   0.6 V and then flipped in one simulator step with their wordlines low
   (design failures, sections 13 and 14).
-- CI time, above its limit of 60 minutes with the locked rows (design
-  review, section 2.4).
+- CI time, 96.8 minutes against its limit of 60 with the locked rows
+  (design review, section 2.4).
 
 ## 4 Use
 
