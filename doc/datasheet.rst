@@ -492,7 +492,9 @@ The schematic of the up-shifter is shown below.
 =============================
 
 The read butterfly of the bitcell at tt and VDDH 1.8 V, wordline and both
-bitlines at VDDH, is shown below (a nominal run of the SNM bench's deck).
+bitlines at VDDH, is shown below. It comes from one run of the SNM bench's
+deck without mismatch that ``make datasheet`` makes with run B's tt
+header, on the schematic.
 
 .. image:: snm_butterfly.png
 
