@@ -127,7 +127,8 @@ The commands below build and check the macro.
 
 ## 5 Tools
 
-The flow needs the tools below, all on the machine image.
+The flow needs the tools below, all on the machine image but matplotlib,
+which is installed from PyPI (`pip install matplotlib`) for the plots alone.
 
 | Tool             | Use                                                              |
 |------------------|------------------------------------------------------------------|
