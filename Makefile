@@ -12,11 +12,11 @@ BANK       := signoff/ls_bank.toml
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist seq flow layout crossings records datasheet test check clean
+.PHONY: all netlist seq flow layout crossings sparse-march modes records datasheet test check clean
 
-# one typical march run, the checkerboard at VDDL 0.8 V; make check runs all
+# a short typical demonstration of the whole macro; make check runs the rest
 all: netlist seq layout
-	signoff sim $(CONFIG) march --corner tt --at pattern=1 --at vddl=0.8
+	$(PYTHON) -m dahram.demo
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -107,6 +107,25 @@ crossings: netlist seq layout
 	signoff sim $(CROSSINGS) wake --out $(CROSS_OUT)/macro
 	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT)/blocks/spec/values.csv \
 	    $(CROSS_OUT)/macro/spec/values.csv -o doc/crossings_table.rst
+
+# The march deck with Sparse chosen over the configuration's KLU, at sf_cold
+# with both patterns, as a cross-check of the solver (design review, R21)
+sparse-march: netlist seq layout
+	@mkdir -p build/sparse
+	sed 's/^\.csparam tmax=.*/&\n\n.option sparse/' benches/march.sp > build/sparse/march.sp
+	grep -q '^\.option sparse' build/sparse/march.sp
+	signoff sim crossings/sparse.toml march_sparse --corner sf_cold \
+	    --at pattern=1,2 --at vddl=0.8 -j 2 --out build/sparse/run
+
+# ----------------------------------------------------------------------------
+# Modes beyond the specification, outside CI
+# ----------------------------------------------------------------------------
+
+MODES_OUT  := build/modes
+
+# the retention at VRET on the whole macro at every corner, VDDL 0.8 V
+modes: netlist seq layout
+	signoff sim modes/modes.toml retention_vret -j 5 --out $(MODES_OUT)/retention
 
 # ----------------------------------------------------------------------------
 # Model records and datasheet plots, outside CI

@@ -1,11 +1,8 @@
 * ----------------------------------------------------------------------------
-* harness.spice  clock, pin drivers and loads around the macro
+* harness.spice  pin drivers and loads around the macro
 * ----------------------------------------------------------------------------
 
 .param vl={min(vddl, vdd)}
-
-* clock
-vs_clk s_clk  0 pulse(0 {vl} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 
 * ----------------------------------------------------------------------------
 * Pin drivers, macro and loads

@@ -13,6 +13,7 @@ dahram pdcurrent bench
 .include build/seq/dahram_seq.spice
 .include benches/bench_cells.spice
 .include benches/supplies.spice
+.include benches/clock.spice
 .include benches/harness.spice
 .include tests/cases/pdcurrent_stim.spice
 
@@ -24,8 +25,11 @@ set wr_singlescale
 set wr_vecnames
 save clk i(vvddh) i(vvddl)
 tran 0.5n $&tstop 0 $&tmax
-* processor time of the run, for the run-time table of the design review
-rusage time
+* processor time and steps of the run, for the run-time table of the design review
+rusage time trantime traniter tranpoints accept rejected
+
+* array against its preload before the first access
+source benches/preload.ctl
 
 * averaged once the periphery has settled
 meas tran vddh_a avg i(vvddh) from=$&tfrom to=$&tstop

@@ -1,6 +1,6 @@
 dahram retention bench
 * ----------------------------------------------------------------------------
-* retention.sp  data kept through 2 us of power-down
+* retention.sp  wake and 2 us of power-down
 * ----------------------------------------------------------------------------
 
 .include spice/dahram.spice
@@ -12,9 +12,14 @@ dahram retention bench
 .include spice/wires.spice
 .include build/seq/dahram_seq.spice
 .include benches/bench_cells.spice
-.include benches/supplies.spice
+.include benches/clock.spice
 .include benches/harness.spice
+.include benches/bypass.spice
+.include benches/supplies.spice
 .include tests/cases/retention_stim.spice
+
+* periphery collapsed at the start
+.ic v(xdut.vddp)=0
 
 .csparam tmax={tclk/20}
 
@@ -22,10 +27,37 @@ dahram retention bench
 set wr_singlescale
 set wr_vecnames
 save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save xdut.xarray.xr{$row}c{$col}.q xdut.xarray.xr{$row}c{$col}.qb
+  end
+end
 tran 0.5n $&tstop 0 $&tmax
-* processor time of the run, for the run-time table of the design review
-rusage time
+* processor time and steps of the run, for the run-time table of the design review
+rusage time trantime traniter tranpoints accept rejected
+
+* array against its preload before the first access
+source benches/preload.ctl
 wrdata retention.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+
+* storage nodes at the end, row by row
+let last = length(time) - 1
+let q = vector(256)
+let qb = vector(256)
+let cell = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let q[cell] = v(xdut.xarray.xr{$row}c{$col}.q)[last]
+    let qb[cell] = v(xdut.xarray.xr{$row}c{$col}.qb)[last]
+    let cell = cell + 1
+  end
+end
+set nodes = $curplot
+setplot new
+let cell = vector(256)
+let q = {$nodes}.q
+let qb = {$nodes}.qb
+wrdata cells.dat q qb
 .endc
 
 .end

@@ -85,9 +85,14 @@ cwdout dout0 0 10f
 * Measurements
 * ----------------------------------------------------------------------------
 
+* Steps are held to 50 ps below VDDL 1 V, where the delays are 1.5 to 6 ns,
+* and to 20 ps above it, where the skew row compares delays under 1 ns
+* (design review, section 2.11)
+.csparam tcap={min(vddl, vdd) < 1 ? 50e-12 : 20e-12}
+
 .control
 save clk we a4 a3 a2 a1 a0 clk_h we_h a4_h a3_h a2_h a1_h a0_h dout0_h dout0 vddh vddl
-tran 20p 220n
+tran 20p 220n 0 $&tcap
 * processor time of the run, for the run-time table of the design review
 rusage time
 

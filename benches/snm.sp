@@ -1,6 +1,6 @@
-bitcell read static noise margin testbench
+bitcell static noise margin testbench
 * ----------------------------------------------------------------------------
-* snm.sp  read static noise margin of one bitcell
+* snm.sp  read and hold static noise margins of one bitcell
 * ----------------------------------------------------------------------------
 * Each half of the instance is traced in turn by forcing one storage node
 * through its hierarchical name, holding q = qb + d while d is swept. At equal d
@@ -9,7 +9,15 @@ bitcell read static noise margin testbench
 * Each lobe is searched on its own side of d = 0 only, because beyond the
 * stable points the curves part again with the other lobe's sign.
 
-.csparam vmax = {vdd}
+* VRET, the lowest VDDH of the retention at VRET (dahram datasheet, section 10)
+.param vret=0.7
+
+* 1 searches for the data retention voltage, outside CI
+.param search=0
+
+.csparam vmax   = {vdd}
+.csparam vret   = {vret}
+.csparam passes = {search ? 9 : 1}
 
 * ----------------------------------------------------------------------------
 * Cell in read bias
@@ -47,8 +55,6 @@ let sum1 = v(xcell.q) + v(xcell.qb)
 alter rq  = 1e12
 alter rqb = 1e-3
 dc vshiftqb $&vmin $&vmax 2m
-* processor time of the run, for the run-time table of the design review
-rusage time
 let sum2 = v(xcell.q) + v(xcell.qb)
 
 * lobes and margin
@@ -63,6 +69,65 @@ end
 echo "lobe_q_high = $&lobe_q_high"
 echo "lobe_q_low = $&lobe_q_low"
 echo "read_snm_mv = $&read_snm_mv"
+
+* ----------------------------------------------------------------------------
+* Hold margin at VRET and the data retention voltage
+* ----------------------------------------------------------------------------
+
+* The first pass is at VRET. With search set, eight more bisect the supply
+* between 0 and VRET for the lowest level with a hold margin above zero, the
+* retention voltage of this sample. Loop state is kept in shell variables,
+* since each sweep is a new plot.
+alter vwl dc = 0
+set supply = $&vret
+set low = 0
+set high = $&vret
+set pass = 0
+while $pass lt $&passes
+  alter vddh dc = $supply
+  alter vbl dc = $supply
+  alter vblb dc = $supply
+
+  alter rq  = 1e-3
+  alter rqb = 1e12
+  dc vshiftq -$supply $supply 2m
+  let d    = v(xcell.q) - v(xcell.qb)
+  let sum1 = v(xcell.q) + v(xcell.qb)
+  set first = $curplot
+
+  alter rq  = 1e12
+  alter rqb = 1e-3
+  dc vshiftqb -$supply $supply 2m
+  let sum2  = v(xcell.q) + v(xcell.qb)
+  let gap   = {$first}.sum1 - sum2
+  let upper = {$first}.d gt 0
+  let high_lobe = 500 * vecmax(-gap * upper - (1 - upper))
+  let low_lobe  = 500 * vecmax(gap * (1 - upper) - upper)
+  let margin = high_lobe
+  if low_lobe lt high_lobe
+    let margin = low_lobe
+  end
+
+  if $pass eq 0
+    echo "hold_snm_mv = $&margin"
+  else
+    if margin gt 0
+      set high = $supply
+    else
+      set low = $supply
+    end
+  end
+  let next = ($low + $high) / 2
+  set supply = "$&next"
+  let count = $pass + 1
+  set pass = "$&count"
+end
+* processor time of the run, for the run-time table of the design review
+rusage time
+if passes gt 1
+  let drv_mv = 1000 * $high
+  echo "drv_mv = $&drv_mv"
+end
 .endc
 
 .end

@@ -28,10 +28,11 @@ def bit_errors(value, expected):
     return sum(1 for bit, level in enumerate(value) if level != (expected >> bit) & 1)
 
 
-def read_errors(sequence, douts, period, supply):
+def read_errors(sequence, douts, period, supply, phase=None):
+    start, stop = sequence.phases[phase] if phase else (0, len(sequence))
     errors = 0
     for index, cycle in enumerate(sequence.cycles):
-        if cycle.is_read:
+        if cycle.is_read and start <= index < stop:
             value = word_at(douts, patterns.sample_time(index, period), supply)
             errors += bit_errors(value, cycle.expect)
     return errors
@@ -90,9 +91,10 @@ def last_crossing(wave, level, start, stop):
         start = crossing + 1e-15
 
 
-def ready_delay(sequence, ready, period, supply):
+def ready_delay(sequence, ready, period, supply, phase=None):
     """READY at VDDL/2 after the last release, less the second rising edge after it."""
-    releases = sequence.releases()
+    start, stop = sequence.phases[phase] if phase else (0, len(sequence))
+    releases = [index for index in sequence.releases() if start <= index < stop]
     if not releases:
         raise CheckError("the sequence never releases PD")
     release = releases[-1]
@@ -102,10 +104,48 @@ def ready_delay(sequence, ready, period, supply):
     return crossing - patterns.rise_time(release + 1, period)
 
 
+def cell_errors(sequence, cells, vdd):
+    """Cells of the array whose storage nodes at the end differ from what was written."""
+    return state_errors(patterns.cell_values(sequence.contents()), cells, vdd)
+
+
+def preload_errors(sequence, cells, vdd):
+    """Cells whose storage nodes at the preload check differ from the preload."""
+    return state_errors(patterns.cell_values(sequence.preload), cells, vdd)
+
+
+def state_errors(expected, cells, vdd):
+    if len(cells.get("q", [])) != patterns.ROWS * patterns.COLUMNS or \
+            len(cells.get("qb", [])) != patterns.ROWS * patterns.COLUMNS:
+        raise CheckError("the cell table does not hold every cell of the array")
+    errors = 0
+    for index, (q, qb) in enumerate(zip(cells["q"], cells["qb"])):
+        row, column = divmod(index, patterns.COLUMNS)
+        value = 1 if q > 0.75 * vdd and qb < 0.25 * vdd else 0 if q < 0.25 * vdd and qb > 0.75 * vdd else None
+        if value != expected[(row, column)]:
+            errors += 1
+    return errors
+
+
+def cycle_averages(wave, period, first, stop):
+    """Mean of a wave over each whole cycle from first to stop, by the trapezoidal rule."""
+    if stop - first < 2:
+        raise CheckError("the spread of the cycles needs two or more cycles")
+    averages = []
+    for index in range(first, stop):
+        start, end = index * period, (index + 1) * period
+        points = [start] + [t for t in wave.time if start < t < end] + [end]
+        values = [wave.at(t) for t in points]
+        area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(points, points[1:], values, values[1:]))
+        averages.append(area / period)
+    return averages
+
+
 def startup_errors(sequence, found, period, supply, vdd):
     """Sequencer held off without VDDL, READY low in power-down and in time after release."""
     ramp = patterns.STARTUP_RAMP
-    unpowered = list(range(ramp, patterns.STARTUP_VDDH_OFF))
+    # the flops start in RUN, and the first sample is a cycle later
+    unpowered = list(range(patterns.STARTUP_VDDH_OFF))
     unpowered += range(patterns.STARTUP_VDDH_ON + ramp, patterns.STARTUP_VDDL_ON)
     errors = 0
     for index in unpowered:
@@ -128,7 +168,7 @@ def startup_errors(sequence, found, period, supply, vdd):
 # Benches
 # ----------------------------------------------------------------------------
 
-def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None):
+def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None, cells=None):
     inner = ["hdr_on", "iso"] if bench == "startup" else []
     found = waves(columns, ["clk", "ready"] + DOUT + inner)
     douts = {name: found[name] for name in DOUT}
@@ -145,18 +185,49 @@ def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None):
         if not times:
             raise CheckError("no read changed DOUT, so access time is unmeasured")
         result["access_ns"] = max(times) * 1e9
-    elif bench in ("retention", "wake"):
+    elif bench in ("retention", "retention_vret"):
+        result["wake_errors"] = read_errors(sequence, douts, period, supply, "wake")
+        result["errors"] = read_errors(sequence, douts, period, supply, "power_down")
+        result["ready_ns"] = ready_delay(sequence, found["ready"], period, supply, "power_down") * 1e9
+        if "vret" in sequence.phases:
+            result["ret_errors"] = (read_errors(sequence, douts, period, supply, "vret")
+                                    + cell_errors(sequence, cells, vdd))
+            result["ret_ready_ns"] = ready_delay(sequence, found["ready"], period, supply, "vret") * 1e9
+        else:
+            result["errors"] += cell_errors(sequence, cells, vdd)
+    elif bench == "wake":
         result["errors"] = errors
         result["ready_ns"] = ready_delay(sequence, found["ready"], period, supply) * 1e9
+    elif bench == "demo":
+        result["errors"] = errors
     elif bench == "lowv":
         result["bit_errors"] = errors
     elif bench == "power":
         result["errors"] = errors
+        first = next(index for index, cycle in enumerate(sequence.cycles) if cycle.is_read or cycle.is_write)
+        averages = cycle_averages(waves(columns, ["supply_uw"])["supply_uw"], period, first, len(sequence))
+        mean = sum(averages) / len(averages)
+        sigma = (sum((value - mean) ** 2 for value in averages) / (len(averages) - 1)) ** 0.5
+        error = sigma / len(averages) ** 0.5
+        result["cycle_sigma_uw"] = sigma
+        result["power_sem_pct"] = 100 * error / mean
+        result["power_bound_uw"] = mean + 3 * error
     elif bench == "startup":
         result["errors"] = errors + startup_errors(sequence, found, period, supply, vdd)
     else:
         raise CheckError(f"no checks for bench {bench}")
     return result
+
+
+# Benches whose decks start the array from a preload (benches/preload.ctl)
+PRELOADED = {"march", "retention", "retention_vret", "power", "lowv", "startup", "pdcurrent", "wake"}
+
+
+def check_preload(sequence, cells, vdd):
+    """A cell off its preload voids the run, since every read after it would test a wrong start."""
+    wrong = preload_errors(sequence, cells, vdd)
+    if wrong:
+        raise CheckError(f"{wrong} cells off their preload before the first access")
 
 
 def sequence_of(bench, pattern):
@@ -182,9 +253,16 @@ def main(argv):
         supply = min(environment("vddl"), environment("vdd"))
         pattern = int(environment("pattern")) if bench == "march" else None
         folder = os.environ.get("SIGNOFF_DIR", ".")
+        sequence = sequence_of(bench, pattern)
+        vdd = environment("vdd")
+        if bench in PRELOADED:
+            check_preload(sequence, read_table(os.path.join(folder, "preload.dat")), vdd)
+        if bench == "pdcurrent":
+            return 0
         columns = read_table(os.path.join(folder, f"{bench}.dat"))
-        result = figures(bench, sequence_of(bench, pattern), columns, period, supply,
-                         pattern, environment("vdd"))
+        ending = bench in ("retention", "retention_vret")
+        cells = read_table(os.path.join(folder, "cells.dat")) if ending else None
+        result = figures(bench, sequence, columns, period, supply, pattern, vdd, cells)
     except (CheckError, WaveError, ValueError, KeyError) as error:
         print(f"check failed: {error}", file=sys.stderr)
         return 1

@@ -100,7 +100,11 @@ The macro has three supply regions, listed in the table below.
 
 VDDL feeds only the input drivers of the up-shifters and the down-shifters.
 The supplies may come up in either order. With VDDL absent the PD shifter
-reads power-down, so the sequencer holds the header off and READY low.
+reads power-down, so the sequencer holds the header off and READY low. Its
+fail-safe senses VDDL through a stack whose foot is gated by VDDL itself,
+so while the macro is active it draws at most 0.059 uA from VDDH (ff_hot,
+VDDL 0.8 V, failsafe bench, run G of section 5.1), and once VDDL is lost PD_H rises within
+22 to 111 ns of VDDL falling through half its level.
 
 4 Operation
 ===========
@@ -179,202 +183,209 @@ of the sign-off runs at VDDL 0.8 V.
 The table below gives every row of the specification and every row of the
 project's own with its limit, its worst figure over the five corners (tt,
 ss_cold, ff_hot, sf_cold, fs_hot), and its source. Every figure comes from
-run A, the clean clone CI run of commit dafbc54, which ran ``signoff run``
+run G, the clean clone CI run of commit 462b566, which ran ``signoff run``
 on the macro's and the drawn bank's configurations and ended SIGNOFF PASS
-for both. Run B is the ``make records`` run of commit e22c9f6, which ran
-the model bench at the five corners with the same figures as run A, and
-from which the model's plots and records come. Run C is the pair of
-``signoff sim`` runs of the power and pdcurrent benches at VDDL 0.8, 1.2
-and 1.8 V that ``make datasheet`` makes, run on the circuits of commit
-05a1c8d, which are those of commit dafbc54.
+for both, with every planted fault of CI caught. Run H, the clean clone CI
+run of commit 18878ab, whose whole-macro decks bypass devices whose
+terminals have not moved and whose retention bench reads five words after
+its first power-down in place of 16, on the same circuits, also ended
+SIGNOFF PASS for both, with every figure of the table the same at the
+precision given here except model_error_pct, 7.68 % in place of 7.79 %
+(design review, section 2.9).
+
+Runs A to F are earlier runs that other sections name. Run A is the clean
+clone CI run of commit dafbc54. Run B is the ``make records`` run of commit
+e22c9f6, which ran the model bench of that release at the five corners.
+Run C is the pair of ``signoff sim`` runs of the power and pdcurrent
+benches at VDDL 0.8, 1.2 and 1.8 V that ``make datasheet`` makes, run on
+the circuits of commit 05a1c8d, which are those of commit dafbc54. Run D is
+the pair of model bench runs at tt and ss_cold of the rebuilt model
+(section 6). Run E is the set of ``signoff sim`` runs made while this
+release's circuits were changed (design review, section 2.7). Run F is the
+set of runs of ``make records`` on this release's circuits (section 6).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 16 24 12 10
+   :widths: 26 16 20 26 12
 
    * - Row
      - Limit
      - Worst figure
      - Corner, condition
      - Source
-     - Run
    * - bit_errors
      - 0 bits
      - 0 bits
      - every corner, VDDL 0.8 V
      - extracted
-     - A
    * - function_tt
      - 0 bits
      - 0 bits
      - tt, VDDL 0.8 V and 1.8 V
      - extracted
-     - A
    * - access_ns
      - at most 40 ns
-     - 13.53 ns
+     - 13.59 ns
      - ss_cold, VDDL 0.8 V
      - extracted
-     - A
    * - shifter_rise_ns
      - at most 15 ns
-     - 5.45 ns
+     - 5.50 ns
      - ss_cold, VDDL 0.8 V
      - extracted
-     - A
    * - shifter_fall_ns
      - at most 15 ns
-     - 4.59 ns
+     - 4.53 ns
      - ss_cold, VDDL 0.8 V
      - extracted
-     - A
    * - shifter_skew_pct (stretch)
      - at most 20 %
-     - 9.13 %
+     - 9.72 %
      - ff_hot, VDDL 1.2 V
      - extracted
-     - A
    * - read_snm_mv
      - at least 100 mV
      - 203.1 mV, mean less three sigma
      - sf_cold, 70 C, VDDH 1.62 V
      - schematic
-     - A
    * - retention_errors
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - A
    * - pd_current_ua
      - at most 3 uA
      - 0.239 uA
      - ff_hot, VDDL 1.8 V
      - extracted
-     - A
    * - power_uw
      - at most 100 uW
-     - 75.0 uW
+     - 73.3 uW
      - tt, VDDL 0.8 V
      - extracted
-     - A
    * - low_vddl_errors (stretch)
      - 0 bits
-     - 16 bits, not met
+     - 0 bits, under Sparse
      - tt, VDDL 0.6 V, 1 MHz
      - extracted
-     - A
    * - startup_errors
      - 0 errors
      - 0 errors
      - every corner
      - extracted
-     - A
    * - model_error_pct
      - at most 15 %
-     - 6.30 %
-     - ss_cold, VDDL 1.8 V
+     - 7.79 %
+     - fs_hot
      - model against extracted
-     - A
    * - sequencer_bench_failures
      - 0 failures
      - 0 failures
      - RTL, 25,167 comparisons
      - RTL
-     - A
    * - sequencer_reset_unknowns
      - 0 outputs
      - 0 outputs
      - RTL
      - RTL
-     - A
    * - sequencer_route_violations
      - 0
      - 0
      - stock flow, sky130hd
      - routed
-     - A
    * - sequencer_setup_slack_ns
      - at least 0 ns
      - 1.244 ns
      - slow corner, 5 % derate
      - routed
-     - A
    * - sequencer_hold_slack_ns
      - at least 0 ns
      - 33.976 ns
      - slow corner, 5 % derate
      - routed
-     - A
    * - address_errors (project)
      - 0 bits
      - 0 bits
      - every corner, VDDL 0.8 V
      - extracted
-     - A
    * - hold_errors (project)
      - 0 bits
      - 0 bits
      - every corner, VDDL 0.8 V
      - extracted
-     - A
    * - wake_errors (project)
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - A
    * - sa_offset_sigma_mv (project)
      - at most 15 mV
      - 9.12 mV
      - ff_hot, 30 samples
      - schematic
-     - A
    * - read_errors (project)
      - 0 bits
      - 0 bits
      - every corner, 30 samples
      - schematic
-     - A
    * - split_mv (project)
      - at least 56 mV
      - 715.9 mV, mean less three sigma
      - ss_cold, 30 samples
      - schematic
-     - A
    * - write_margin_mv (project)
      - at least 100 mV
      - 327.6 mV, mean less three sigma
      - fs_hot, 30 samples
      - schematic
-     - A
    * - shifter_mismatch_delay_ns (project)
      - at most 15 ns
-     - 5.91 ns
+     - 5.97 ns
      - ss_cold, VDDL 0.8 V, 30 samples
      - extracted
-     - A
    * - model_read_errors (project)
      - 0 bits
      - 0 bits
      - every corner, VDDL 0.8, 1.2 and 1.8 V
      - extracted
-     - A
    * - min_vddl_v (project)
      - at most 0.8 V
      - 0.659 V
      - sf_cold, 0 C
      - model
-     - A
    * - array_fail_log10 (project)
      - at most -9
-     - -21.1
+     - -41.5
      - fs_hot
      - model
-     - A
+   * - read_margin_sigma (project)
+     - at least 6.85 sigma
+     - 13.96 sigma
+     - fs_hot
+     - model
+   * - hold_snm_mv (project)
+     - at least 100 mV
+     - 117.5 mV, mean less three sigma
+     - sf_cold, 0 C, VRET 0.7 V, 30 samples
+     - schematic
+   * - ret_errors (project)
+     - 0 bits
+     - 0 bits
+     - every corner, VRET 0.7 V
+     - extracted
+   * - pd_current_vret_ua (project)
+     - at most 0.1 uA
+     - 0.089 uA
+     - ff_hot, VDDH and VDDL 0.7 V
+     - extracted
+   * - failsafe_active_ua (project)
+     - at most 0.1 uA
+     - 0.059 uA
+     - ff_hot, VDDL 0.8 V
+     - schematic
 
 The drawn bank's own configuration holds bank_delay_ns at most 15 ns, met
-at 5.46 ns (ss_cold, VDDL 0.8 V, extracted, run A), with no DRC error and
+at 5.51 ns (ss_cold, VDDL 0.8 V, extracted, run G), with no DRC error and
 an LVS match.
 
 5.2 Mismatch
@@ -403,10 +414,16 @@ corners. The table below gives the worst corner of each.
      - see the row
      - mean less three sigma 715.9 mV
      - ss_cold
-   * - cell read current (model bench, run B)
-     - 80.0 uA
-     - 7.9 uA
-     - fs_hot
+   * - cell access device threshold, 100 nA per square (model bench,
+       run D, tt and ss_cold only)
+     - 740 mV
+     - 62.1 mV
+     - ss_cold
+   * - cell pull-down threshold, 100 nA per square (model bench, run D,
+       tt and ss_cold only)
+     - 697 mV
+     - 19.6 mV
+     - ss_cold
    * - up-shifter delay, VDDL 0.8 V (shifter, run A)
      - every sample at most 5.91 ns
      -
@@ -426,60 +443,138 @@ whole-macro wake bench read every row right at all eight, at VDDL 0.8 V and
 6 Access time and the model
 ===========================
 
-The model gives the access time as the sum of its stages: up-shifter,
-registers and clock to WLEN, wordline, bitline until SAE, sense amplifier,
-output latch and isolation gate, and down-shifter. The shifter stages are
-alpha-power fits in VDDL to the drawn bank at 0.8, 1.0, 1.3 and 1.8 V, and
-the others come from a run of the VDDH read path, all at the same corner.
+The model gives the access time as the sum of its stages, each an equation
+of the circuit's own quantities. Every parameter comes from a block bench at
+the same corner, and none of these benches simulates a read path, so the
+whole-macro reads of the model bench, one run a corner with VDDL stepped
+from 0.8 to 1.2 and 1.8 V between them, check the model and feed it
+nothing. The stages and the source of their parameters are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Stage
+     - Equation
+     - Parameters
+   * - up-shifter
+     - t0 + k VDDL / (VDDL - Vt)^alpha
+     - CLK shifter of the drawn bank at VDDL 0.9, 1.1, 1.5 and 1.7 V (t0,
+       k, alpha), Vt of ls_up's mirror input device from single devices
+   * - clock to WLEN
+     - sum of the gate delays
+     - clock buffer, two delay gates and WLEN gate alone, loaded by their
+       fan-out (registers, delay chain, predecoder)
+   * - wordline (to half VDDH)
+     - t_dec + C_WL times the integral of dV / I_drv(V)
+     - predecoder and row NAND alone, driver current against the wordline
+       voltage, 16 cells and the wire charged by 10 uA
+   * - SAE
+     - N t_stage + t_tail
+     - N, the equal stages of delay_chain read from the netlist, t_stage
+       their mean delay in the chain alone, t_tail its output buffer and the
+       SAE gate into the load of eight sense amplifiers
+   * - split at SAE
+     - bitline fall, C_BL dV/dt = I_cell(V_BL), from the wordline at half
+       VDDH to SAE, no further than VDDH - V_stop
+     - cell current against BL voltage, bitline capacitance (10 uA sink),
+       V_stop where the mux select device passes 1 uA with BL at 0 V
+   * - sense and output
+     - t_ref + tau ln(800 mV / split) + t_out, the slower of a 0 and a 1
+     - sense amplifier and isolation gate from ideal bitlines at 100 mV
+       and 800 mV of split
+   * - down-shifter
+     - as the up-shifter
+     - DOUT0 shifter of the drawn bank, slower edge, at the same four VDDL,
+       Vt of ls_down's first n-device
+
+The shifter fits take no point at 0.8, 1.2 or 1.8 V, the VDDL values of the
+comparison. Their Vt is the gate voltage at 100 nA per square of 30
+diode-connected copies of the device (mean), and t0 is the part of the delay
+on VDDH that VDDL does not move. An alpha-power fit with Vt free, over the
+same four points, set Vt within 60 mV of 0.8 V and read 22.5 % slow at
+ss_cold and VDDL 0.8 V (design failures, section 20).
+
 The plot below shows the model (lines, dashed where the shifter fits are
-extrapolated) beside the short whole-macro reads on transistors (dots),
-run B.
+extrapolated, below 0.9 V and above 1.7 V) beside the short whole-macro
+reads on transistors (dots), at the five corners, run F.
 
 .. image:: access_vddl.png
 
 The table below compares the two at the three VDDL values of the model
-bench, at the corner of the worst error.
+bench (run D, model against extracted bank).
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 16 22 22 24
 
-   * - VDDL
+   * - Corner
+     - VDDL
      - Model
      - Transistors
      - Error
-   * - 0.8 V
-     - 13.25 ns
+   * - tt
+     - 0.8 V
+     - 8.37 ns
+     - 8.23 ns
+     - +1.7 %
+   * - tt
+     - 1.2 V
+     - 5.40 ns
+     - 5.47 ns
+     - -1.3 %
+   * - tt
+     - 1.8 V
+     - 4.80 ns
+     - 4.87 ns
+     - -1.6 %
+   * - ss_cold
+     - 0.8 V
+     - 14.03 ns
      - 13.48 ns
-     - -1.7 %
-   * - 1.2 V
-     - 7.26 ns
+     - +4.1 %
+   * - ss_cold
+     - 1.2 V
+     - 7.38 ns
      - 7.52 ns
-     - -3.5 %
-   * - 1.8 V
-     - 6.47 ns
+     - -1.9 %
+   * - ss_cold
+     - 1.8 V
+     - 6.62 ns
      - 6.90 ns
-     - -6.3 %
+     - -4.1 %
 
-The model reads 4.1 % to 6.3 % fast at VDDL 1.8 V at every corner. Its
-read-path run feeds VDDP from an ideal source, where the whole macro feeds
-it through the header, and that difference was not measured. The records
-of the model, from 0.6 V to 1.8 V at every corner, with the read-failure
-probability against VDDH and temperature, are in the model records,
-sections 1 to 3.
+The model's split at SAE is limited by the column mux at both corners. It
+is checked against the split of the column bench's nominal read, which the
+model bench runs as a check beside its blocks (column_split_mv), and is
+986 mV against 945 mV (+4.4 %) at tt and 707 mV against 756 mV (-6.5 %) at
+ss_cold (run D).
+
+Run D is the pair of ``signoff sim signoff/dahram.toml model`` runs at tt
+and ss_cold of commit e614974, outside CI. Run F is the set of runs of the
+two commands of ``make records`` on this release's circuits: the model
+bench at tt and ss_cold at commit f5b39ba and at ff_hot, sf_cold and fs_hot
+at commit 266d103, and its blocks over VDDH and temperature at tt at
+commit f5b39ba. The model records and the access and minimum-VDDL plots
+were written from run F by model/records.py. The figures of section 5 for
+the model's rows come from run G, at the worst of the five corners.
 
 7 Level shifters
 ================
 
 The plot below shows the delay of the drawn bank's CLK up-shifter, rising,
 and of its DOUT0 down-shifter, the slower edge, against VDDL at the five
-corners, with the model's alpha-power fits (run B, extracted).
+corners. The dots are the model bench's block runs at 0.9, 1.1, 1.5 and
+1.7 V, and the lines are the alpha-power fits of section 6 through them
+(run F, extracted). The plot was drawn from run F's records with
+``python3 scripts/datasheet_plots.py RECORDS --only shifter``.
 
 .. image:: shifter_delay.png
 
 The lowest VDDL at which the DIN and PD up-shifters still convert within a
 quarter of the clock period is plotted below against temperature, from the
-model's threshold runs at 0 and 70 C (run B, schematic). The specification's
+model's threshold runs at 0 and 70 C (run F, schematic). The specification's
 lowest VDDL of 0.8 V is marked.
 
 .. image:: min_vddl.png
@@ -500,17 +595,79 @@ header, on the schematic.
 
 The sense amplifier's offset over 30 fixed-seed samples at each corner, from
 the model bench (run B, schematic), is shown below. The model takes its
-offset mean and sigma, and the cell current's sigma, from these mismatch
-runs inside the model bench (seeds 1 to 30), not from Pelgrom's law. At
+offset mean and sigma from these mismatch runs inside the model bench
+(seeds 1 to 30), not from Pelgrom's law. At
 ff_hot the offset sigma is 9.12 mV both there and in the saoffset bench's
 30 samples of run A.
 
 .. image:: sa_offset.png
 
-The model's read margin, the mean split at SAE less the offset's mean in
-sigma of the cell current's split and the offset together, is 10.1 sigma at
-its worst corner (fs_hot), so a read of any of the 256 cells fails with a
-probability of about 1e-21 there (run B, model).
+The model's read margin is the distance, in sigma, to the most likely read
+that fails. A read fails when the split of a weak cell at SAE stays below
+the offset's mean plus k of its sigma, taken against the offset's sign. The
+weak cell's split is its current, less the leak of the 15 other cells on its
+bitline, times the develop time over the bitline capacitance. Its current
+against a threshold shift of the access device alone (wordline lowered) and
+of the pull-down alone (cell ground, wordline and BL raised together) comes
+from quasi-static ramps of single cells in the model bench. For each k, the
+two shifts that bring the split down to the target are joined by a line, and
+the margin is the least, over k, of the root sum of squares of k and the
+line's distance from the origin in threshold sigma of the two devices.
+
+The threshold sigma of each device comes from one run of 30 diode-connected
+copies at 100 nA per square with the kit's mismatch models on (seed 1), not
+from the bench's other mismatch samples. The table below gives the margin
+and its parts (run D, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - develop time, wordline at half VDDH to SAE
+     - 1.28 ns
+     - 1.89 ns
+   * - offset mean and sigma (30 samples)
+     - -1.14 mV, 8.61 mV
+     - -0.98 mV, 8.37 mV
+   * - k at the failing point
+     - 3.17
+     - 2.95
+   * - split that fails
+     - 28.4 mV
+     - 25.7 mV
+   * - cell current that gives it
+     - 0.552 uA
+     - 0.317 uA
+   * - cell current, nominal
+     - 133.0 uA
+     - 83.7 uA
+   * - access shift that fails, alone
+     - 1162 mV
+     - 908 mV
+   * - pull-down shift that fails, alone
+     - 800 mV
+     - 906 mV
+   * - access and pull-down threshold sigma
+     - 61.9 mV, 19.5 mV
+     - 62.1 mV, 19.6 mV
+   * - read margin (read_margin_sigma)
+     - 17.35 sigma
+     - 14.26 sigma
+   * - array_fail_log10
+     - -64.6
+     - -43.3
+
+The pull-down alone never lowers the split that far: the cell flips first,
+at the pull-down shift given in the table, and the flip counts as a failure.
+In patched copies of the tree run at tt outside CI (model bench, blocks
+alone), the latch device MNL at half width moved the offset to -67.2 mV with
+a sigma of 12.0 mV and the margin from 17.36 to 16.40 sigma, and a delay
+chain two stages shorter, which fires SAE 0.46 ns early, moved it to 17.08
+sigma. Neither comes near read_margin_sigma's limit of 6.85 sigma, the
+margin at which array_fail_log10 reaches -9.
 
 The schematic of the sense amplifier is shown below.
 
@@ -549,23 +706,264 @@ current that flows from VDDL.
      - 0.239 uA
      - 0.113 uA
 
-10 Layout
+10 Retention at VRET
+====================
+
+While PD is high, VDDH may be lowered from its operating range to the
+retention level VRET, 0.7 V, and brought back. VDDL never rises above
+VDDH, so during retention it is at most VRET or switched off, and the
+fail-safe PD shifter then holds power-down. The array, the sequencer, the
+PD shifter, the wordline clamps, the isolation gates and the header driver
+stay on VDDH and keep their state, while the periphery stays collapsed.
+Once VDDH is back within 1.62 V to 1.98 V, PD may fall, and accesses follow
+as after any power-down (section 4.2).
+
+10.1 Sequence
+-------------
+
+The table below gives the sequence as the retention bench runs it at every
+corner, in cycles of 100 ns. The ramps take 0.5 us, 1.84 V/us from 1.62 V
+and 2.56 V/us from 1.98 V, and slower ramps were not simulated. CLK keeps
+toggling and the other inputs are held throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Step
+     - VDDH
+     - VDDL
+     - Time
+   * - last access, then one idle cycle
+     - operating
+     - operating
+     - 1 cycle
+   * - PD rises, periphery collapses
+     - operating
+     - operating
+     - 200 ns
+   * - ramp down
+     - to 0.7 V
+     - to 0.7 V where above
+     - 0.5 us
+   * - hold
+     - 0.7 V
+     - 0.7 V or less
+     - 2 us
+   * - ramp up
+     - to operating
+     - to operating
+     - 0.5 us
+   * - wait, then PD falls
+     - operating
+     - operating
+     - 100 ns
+   * - first access
+     - operating
+     - operating
+     - second rising edge after PD falls
+
+10.2 Choice of VRET
+-------------------
+
+VRET is set by the bitcell's hold margin, the static noise margin with the
+wordline low and both bitlines at VRET. The table below gives its mean less
+three sigma over 30 fixed-seed mismatch samples at VRET, and the data
+retention voltage, the VDDH at which the hold margin of the weakest of the
+30 samples reaches zero, found by bisection to 3 mV. Both come from the SNM
+bench on the bitcell schematic (runs R1 and R2 of section 10.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Hold margin at 0 C
+     - Hold margin at 70 C
+     - Retention voltage at 0 C
+     - Retention voltage at 70 C
+   * - tt
+     - 222.5 mV
+     - 245.2 mV
+     - 375 mV
+     - 189 mV
+   * - ss_cold
+     - 179.3 mV
+     - 216.3 mV
+     - 481 mV
+     - 276 mV
+   * - ff_hot
+     - 251.2 mV
+     - 248.7 mV
+     - 257 mV
+     - 142 mV
+   * - sf_cold
+     - 117.5 mV
+     - 145.1 mV
+     - 495 mV
+     - 369 mV
+   * - fs_hot
+     - 216.8 mV
+     - 195.1 mV
+     - 290 mV
+     - 263 mV
+
+The retention voltage is higher at 0 C than at 70 C at every corner, and
+highest at sf_cold. The hold margin of 100 mV as mean less three
+sigma, the margin of the read SNM row, is the tighter bound. It is met at
+0.7 V with 117.5 mV at sf_cold and 0 C, and missed at 0.65 V with 89.9 mV
+and at 0.6 V with 59.5 mV there (run R3), so VRET is 0.7 V, 205 mV above
+the highest retention voltage. The whole-macro retention bench then shows
+that the sequencer, the fail-safe PD shifter, the clamps, the isolation
+gates and the header driver hold power-down at 0.7 V (section 10.3).
+
+10.3 Results
+------------
+
+The table below gives the rows of the retention at VRET. The whole-macro
+figures come from the retention bench, which in one run per corner first
+wakes the macro from a collapsed periphery and reads one word in each
+quarter of the rows (wake_errors), then holds 2 us of power-down at the corner's VDDH and reads
+five words, at least one in each quarter of the rows, from the third edge
+after release (retention_errors; run G read one word in every row there,
+and run H the five), and then
+runs the sequence of section 10.1 on two words written to the complement of
+their preload. ret_errors counts the 256 storage nodes at the end that
+differ from what was written, and the bits wrong in the two reads from the
+third edge after release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 24 12 10
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner, condition
+     - Source
+     - Run
+   * - hold_snm_mv (project)
+     - at least 100 mV
+     - 117.5 mV, mean less three sigma
+     - sf_cold, 0 C, 30 samples
+     - schematic
+     - G
+   * - ret_errors (project)
+     - 0 bits
+     - 0 bits
+     - every corner
+     - extracted
+     - G
+   * - wake_errors (project)
+     - 0 bits
+     - 0 bits
+     - every corner
+     - extracted
+     - G
+   * - retention_errors
+     - 0 bits
+     - 0 bits
+     - every corner
+     - extracted
+     - G
+   * - pd_current_vret_ua (project)
+     - at most 0.1 uA
+     - 0.089 uA
+     - ff_hot, VDDL 0.7 V
+     - extracted
+     - G
+
+Every figure of the table comes from run G (section 5.1), the clean clone
+CI run of commit 462b566, at all five corners. READY rose 41.3 ns (ss_cold)
+to 46.4 ns (ff_hot) before the second rising edge after each release, both
+after the power-down at the corner's VDDH and after the retention at VRET.
+
+The retention with VDDL switched off was run once, outside CI, at ss_cold
+(run R7), where the cells have the least margin at 0 C and VDDL-gated
+stages have the least drive. VDDL falls to 0 V with VDDH and comes back
+with it, and the bench is otherwise the same. wake_errors, retention_errors
+and ret_errors were 0 bits, and READY rose 41.3 ns before the second
+rising edge after each release, as with VDDL at VRET.
+
+The power-down current at VRET comes from the power-down current bench at
+VDDH and VDDL 0.7 V, ff_hot, with every input toggling (run G, and run R5
+before it). Of its
+0.089 uA, 0.080 uA flows from VDDL, which feeds only the shifters' input
+stages and the down-shifters, and 0.009 uA from VDDH. It is not taken from
+the retention bench, because there VDDH still took back current from the
+macro 0.5 us after the ramp down (0.55 uA averaged over the last 1.5 us of
+the hold at ff_hot, 0.53 uA at ss_cold, runs of commit fa1f3a3).
+
+10.4 Behavioural model
+----------------------
+
+The behavioural model carries the level of VDDH in its integer variable
+``vddh_mv``, 1800 from the start, which a testbench sets through the
+hierarchical name to model the retention. Below 1620 mV the array is kept
+while PD is read as high and lost (unknown) if PD falls, and below 700 mV
+it is lost at once, with the sequencer and DOUT unknown.
+
+10.5 Runs
+---------
+
+The runs below were made with ``signoff sim`` on the commits named. R1 to
+R6 came before the wake of the retention bench was cut to four reads, and
+R7 after it. All seven came before the reads after the first power-down
+were cut from one word in every row to five words (commit 18878ab).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Run
+     - Command
+     - Commit
+     - Corners
+   * - R1
+     - ``signoff sim signoff/dahram.toml snm``
+     - 0694026
+     - all five, 30 samples, 0 and 70 C
+   * - R2
+     - ``signoff sim signoff/dahram.toml snm --at search=1 --at temp=0,70``
+     - 0694026
+     - all five, 30 samples
+   * - R3
+     - ``signoff sim signoff/dahram.toml snm --corner sf_cold --at vret=0.6,0.65 --at temp=0``
+     - 0694026
+     - sf_cold, 30 samples
+   * - R4
+     - ``signoff sim signoff/dahram.toml retention --corner CORNER``
+     - fa1f3a3
+     - ss_cold, ff_hot
+   * - R5
+     - ``signoff sim signoff/dahram.toml pdcurrent --corner ff_hot --at vdd=0.7 --at vddl=0.7``
+     - 0694026
+     - ff_hot
+   * - R6
+     - ``signoff sim signoff/dahram.toml retention --corner tt``
+     - 392b8dd
+     - tt
+   * - R7
+     - ``signoff sim signoff/dahram.toml retention --corner ss_cold --at vddl_off=1``
+     - 462b566
+     - ss_cold, VDDL switched off
+
+11 Layout
 =========
 
 The shifter bank is drawn by a Magic script: seven up-shifter slices (A4..A0,
 CLK, WE) and the DOUT0 down-shifter, 207.9 um by 25.7 um, with 186 devices
 and 20 ports. Its extraction, with 530 wiring capacitors, is simulated in
-every whole-macro bench.
+every whole-macro bench. In each up-shifter the mirror pair is five
+fingers of one width, 0.5 um by 0.15 um: MP1 in the centre, two fingers
+of MP2 on each side with their drains towards it, and a dummy at each end,
+so the ratio of 4 is set by count.
 
 .. image:: ls_bank_layout.png
 
-11 Open items
+12 Open items
 =============
 
 The items below are open in signoff/pending.
 
-- low_vddl_errors, a stretch row: 16 bits wrong at tt, VDDL 0.6 V and
-  1 MHz, where written words flipped in one simulator step with their
-  wordlines low (design failures, sections 13 and 14).
-- CI time, above its limit of 60 minutes with the locked rows (design
-  review, section 2.4).
+- The model bench's planted fault runs at a release only.

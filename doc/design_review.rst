@@ -168,6 +168,105 @@ signoff/pending.
      - saoffset (sa_offset_sigma_mv), column (read_errors, split_mv),
        writemargin (write_margin_mv), shifter (shifter_mismatch_delay_ns).
        The split against the offset is in section 3.
+   * - R17
+     - medium
+     - Every VDDH stage of the model was a time measured on a transistor run
+       of the same read path, and the shifters were fitted at two of the
+       VDDL values compared, so model_error_pct could hardly fail.
+     - Each stage is an equation of the circuit's own quantities, with its
+       parameters from block benches that run no read path: the wordline
+       from the driver's current against the wordline's voltage and its
+       capacitance, SAE as the chain's stage count, read from the netlist,
+       times one stage's delay, the split as cell current over bitline
+       capacitance up to what the mux passes, the sense amplifier's
+       resolution from its time constant, and the shifters fitted at VDDL
+       0.9, 1.1, 1.5 and 1.7 V with their thresholds from their own input
+       devices (design failures, section 20).
+     - model at every corner (model_error_pct against the whole-macro
+       reads at VDDL 0.8, 1.2 and 1.8 V), and a test that applies the rule
+       for a read path to every deck that feeds a parameter.
+   * - R18
+     - medium
+     - The read-failure probability extended a Gaussian of the cell current
+       to 10 sigma and compared an uncapped split of about 6 V with the
+       offset, so a latch device at half width moved the margin only from
+       13.8 to 13.7 sigma.
+     - The margin is the threshold shift of the cell's access and pull-down
+       devices, in sigma of the kit's mismatch for each (measured on 30
+       single devices), that brings the weak cell's split at SAE down to the
+       offset's mean plus k sigma, taken at its smallest over k. The model's
+       split is checked against the column bench's (+4.4 % at tt, -6.5 % at
+       ss_cold).
+     - model at every corner (read_margin_sigma, at least 6.85, where
+       array_fail_log10 reaches -9). Outside CI at tt, SAE two stages early
+       moved the margin from 17.36 to 17.08 sigma and the latch device at
+       half width to 16.40 sigma, neither past the row.
+   * - R19
+     - low
+     - The fail-safe PD shifter drew 0.37 to 1.24 uA from VDDH through MFS1,
+       MFS2 and MFS3 whenever PD was low with VDDL present.
+     - Three 6 um hvt devices gated by VDDL at the foot of the sensing stack
+       (design failures, sections 23 and 24), 0.059 uA at ff_hot.
+     - failsafe at every corner (failsafe_active_ua, with PD_H's delay as
+       VDDL is lost printed beside it), startup, power.
+   * - R20
+     - low
+     - MP2 was four 0.5 um fingers about one 0.42 um MP1 finger, so the
+       mirror's ratio was set by width.
+     - MP1 is one 0.5 um finger, so the pair is five unit fingers with MP1
+       in the centre and a dummy at each end (design failures, section 25).
+     - LVS and bank_delay_ns in the bank's sign-off, the shifter rows, and
+       the layout plot of the datasheet.
+   * - R21
+     - high
+     - KLU with Gear and reltol 3e-4 lost two idle words of the low-VDDL
+       deck that ngspice's Sparse solver kept, so a solver error could fail
+       a row that the circuit meets.
+     - The lowv deck chooses Sparse (``.option sparse``, "Using SPARSE 1.3"
+       in its log). The whole-macro benches keep KLU, and the march was run
+       once under Sparse at sf_cold with both patterns (section 2.5).
+     - lowv in CI (low_vddl_errors); ``make sparse-march`` outside CI.
+   * - R22
+     - medium
+     - ``make`` on a fresh clone printed nothing for 29 minutes, reported a
+       met march, and exited 2 on a row taken at another pattern.
+     - ``make`` runs a ten-cycle demonstration that prints each cycle as it
+       is reached and exits 0 only when every read is right (design
+       failures, sections 21 and 22).
+     - the demonstration tests of tests/test_check.py, among them a wrong
+       read that must fail; ``make`` on a fresh clone, timed (section 2.6).
+   * - R23
+     - high
+     - The 512 ``.ic`` nodes of the array's preload cost every whole-macro
+       run 289 to 389 s of operating point on the march deck, about 190
+       Newton iterations at 1.5 to 2 s each, over a quarter of CI's
+       analysis.
+     - The preload ties each storage node to its level through a switch
+       that opens 30 ps into the transient, so the operating point takes
+       4 to 8 s (section 2.8). Every run with a preloaded array writes the
+       256 cells' storage nodes a quarter cycle into the first access's
+       cycle (benches/preload.ctl), and the bench's check fails the run
+       if any cell is off its preload. The start-up bench, which cuts
+       VDDH, is checked before the first cut.
+     - The preload check in the march, retention, start-up, power,
+       low-VDDL, power-down current and model reads; tests/test_preload.py,
+       a copy of the march deck cut after the check with cell r5c3
+       inverted, whose run must fail; the operating-point column of the
+       run-time table (section 2.1).
+   * - R24
+     - high
+     - The CI budget was set on one machine, and a machine 1.6 times
+       slower ran the refused work past the 120-minute limit three times.
+     - The budget is 60 minutes of a clean clone ``.ci/run``, and no tree
+       is submitted whose clean clone run was not seen to end within 100
+       minutes. The row pass runs at tt only, at VDDL 0.8 and 1.8 V, as
+       the locked rows now hold it. The retention at VRET moved to
+       ``make modes``, with its block rows kept in CI. The start-up
+       bench and the model's whole-macro reads were shortened (section
+       2.1).
+     - The clean clone CI run of section 2.1, timed, with the march's tt
+       pattern-1 analysis seconds as the machine's yardstick, and the
+       ``ci_time`` row of the open items while it is over 60 minutes.
 
 2 Run time
 ==========
@@ -598,8 +697,8 @@ extracted bank), one run each:
 So trtol 20 with rshunt is not kept either, and every bench keeps Gear,
 KLU and reltol 3e-4 (design failures, section 14).
 
-2.4 Why 60 minutes is out of reach
-----------------------------------
+2.4 The locked rows' share of CI
+--------------------------------
 
 The locked rows need 17 march runs: bit_errors takes patterns 1 and 2 at
 the five corners, function_tt adds both at VDDL 1.8 V at tt, and access_ns
@@ -632,12 +731,708 @@ would save its runs' set-up and two cycles each, since its 16 reads and the
 first wake from VDDP at 0 V would still be simulated.
 
 So with the locked rows, eight cores and the settings that keep every
-cell, CI cannot come under 60 minutes; the ``ci_time`` row stays open
-with the figure of the last clean clone run, 96.8 minutes. For the same
-reason the model bench's planted fault is planted at a release only:
-signoff reruns a fault's row at every corner after all other checks,
-with the cores shared among the three faults, so it would add about 25
-minutes to CI.
+cell, CI cannot come under 60 minutes. That target is withdrawn, and CI
+has a budget of 105 minutes of wall time on a clean clone, against the hard
+limit of 120. Every part added beyond the specification pays for its runs
+by folding them into a run that exists or by shortening one. The model
+bench's planted fault stays at a release only, because signoff reruns a
+fault's row at every corner after all other checks, with the cores shared
+among the faults, so it would add about 25 minutes to CI.
+
+The parts added since the clean clone CI run of commit dafbc54 are paid
+for as the table below shows, in CPU-minutes of analysis over the five
+corners. The first column comes from single-corner ``signoff sim`` runs
+made beside other runs, at a load of six to ten processes on the eight
+cores, and the clean clone CI run of commit 462b566 below gives the
+figures that count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Part
+     - CPU minutes
+     - Paid by
+   * - lowv under Sparse (R21)
+     - about +20
+     - the lowv sequence writes each of its four words once, to the
+       complement of its preload, in place of twice, which halves its
+       cycles
+   * - retention at VRET in the retention bench
+     - about +55
+     - the wake bench's five runs are folded into the retention bench, and
+       the folded wake reads one word in each quarter of the rows in place
+       of all 16, since the bench then read every row after its first
+       power-down and checks every cell at its end (since commit 18878ab
+       it reads five words there, section 2.9)
+   * - pd_current_vret_ua, one pdcurrent run at ff_hot
+     - about +8
+     - not paid by a cut
+   * - hold_snm_mv, the hold SNM in the snm deck
+     - about +1
+     - the read SNM's own runs
+   * - failsafe bench, five short runs
+     - under +1
+     - not paid by a cut
+   * - model bench with block benches in place of the read-path runs
+     - about -3
+     - (a saving)
+   * - the array preloaded through switches in place of ``.ic``
+       (section 2.8)
+     - 3 to 11 less for each of the 47 whole-macro runs
+     - (a saving, which pays for every part above)
+
+A clean clone CI run of commit bc427d1 on the same kind of eight-core
+virtual machine was stopped after 55 minutes, when its first eight march
+runs had taken 2,391 to 2,766 s of analysis each, against at most 1,500 s
+for the same decks in the clean clone CI run of commit dafbc54. The CI run
+of the next submission, commit 82798fb, did not end within 120 minutes
+(design failures, section 26).
+
+The clean clone CI run of commit 462b566, in which the array is preloaded
+through switches (section 2.8), ended SIGNOFF PASS for both configurations
+after 151.4 minutes of wall time (9,083 s) on this session's machine. For
+its last 45 minutes one more whole-macro run, the retention with VDDL
+switched off (section 2.7), shared the cores. The table below gives the
+processor time of each bench beside that of the run of commit dafbc54.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 24 24 22
+
+   * - Bench
+     - Runs
+     - CPU minutes, 462b566
+     - CPU minutes, dafbc54
+     - Longest run, 462b566
+   * - march
+     - 17
+     - 769.2
+     - 373.8
+     - 56.2
+   * - retention (with the wake and the retention at VRET)
+     - 5
+     - 160.2
+     - 99.9 (retention and wake)
+     - 35.5
+   * - startup
+     - 5
+     - 61.7
+     - 86.2
+     - 14.0
+   * - model
+     - 5
+     - 59.3
+     - 70.0
+     - 13.2
+   * - shifter
+     - 40
+     - 35.5
+     - 17.2
+     - 1.6
+   * - power
+     - 1
+     - 23.4
+     - 14.6
+     - 23.4
+   * - pdcurrent
+     - 3
+     - 14.7
+     - 7.6
+     - 7.0
+   * - lowv
+     - 1
+     - 13.5
+     - 10.7
+     - 13.5
+   * - column, snm, writemargin, saoffset, failsafe
+     - 755
+     - 8.5
+     - 5.1
+     - 0.1
+   * - all
+     -
+     - 1,145.9
+     - 685.1
+     -
+
+The march decks changed only in their preload, and their runs took 2.06
+times the processor time of the run of commit dafbc54, which still paid
+the ``.ic`` operating point, so this machine is at least that much slower.
+The benches whose runs are short beside their operating point gained most:
+the start-up bench took less processor time here than on the faster
+machine. At the processor speed of the run of commit dafbc54 the benches
+of commit 462b566 would take at most about 556 CPU-minutes, some 80
+minutes of CI with the build, the bank's configuration and the planted
+faults. On this session's machine the march's 17 runs alone need 96
+minutes of the eight cores, so CI cannot end within 105 minutes here
+whatever the other benches cost, and ``ci_time`` stays open with these
+figures.
+
+2.5 The march under Sparse
+--------------------------
+
+The march was run once under ngspice's Sparse solver, outside CI, as a
+cross-check of the KLU runs of the sign-off (``make sparse-march`` on the
+netlists of commit c0d9a31, Gear and reltol 3e-4 in both, sf_cold, VDDL
+0.8 V). The KLU runs are ``signoff sim`` of the sign-off's own march deck
+on the same netlists. Each pair ran two at a time beside six to eight
+other ngspice processes, so the processor times compare within this table
+only. The table below gives each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 18 26
+
+   * - Pattern
+     - Solver
+     - Bits wrong
+     - Access
+     - Timepoints
+     - Analysis time
+   * - 1, checkerboard
+     - KLU
+     - 0
+     - 12.48 ns
+     - 20,825
+     - 2,518 s
+   * - 1, checkerboard
+     - Sparse
+     - 0
+     - 12.48 ns
+     - 20,800
+     - 4,359 s
+   * - 2, inverse
+     - KLU
+     - 0
+     - 12.49 ns
+     - 20,871
+     - 2,555 s
+   * - 2, inverse
+     - Sparse
+     - 0
+     - 12.49 ns
+     - 20,866
+     - 4,296 s
+
+The two solvers agree to the bit and to 10 ps of access time, with the
+same timepoints within 0.1 %, so the march figures of the sign-off do not
+depend on KLU, and Sparse costs 1.7 times KLU's processor time here.
+Under Sparse the low-VDDL bench read every bit right at tt (``signoff sim``
+of lowv at commit c0d9a31, 1,945 s of analysis beside the runs above),
+where KLU had lost words 0 and 3, so lowv chooses Sparse in CI.
+
+2.6 The demonstration of make
+-----------------------------
+
+``make`` on a fresh clone of commit b476d8a, with an empty HOME and
+two other ngspice runs on the machine, built every view and ran the
+demonstration in 5 minutes 34 s of wall time, 5 minutes 29 s of it
+processor time, and printed the cycle it had reached every 30 s or sooner.
+Every read was right and the command exited 0. On a fresh clone of commit
+8681ad1 with an empty HOME and an idle machine it took 6 minutes 2 s, with
+every read right. The first cut, whose deck
+preloaded the array with ``.ic`` like the other benches, took 10 minutes
+30 s beside two other ngspice runs. In a copy of its deck the operating point of the
+transient took 252 of 254 s of analysis, nearly all of it in matrix
+loads, where the same deck without the 512 ``.ic`` nodes took 6 s, and
+with the 256 nodes of one side alone 85 s. Every other whole-macro bench
+paid that cost once a run, about 50 runs in CI. ``.nodeset`` in place of
+``.ic`` left the cells at their metastable middle after gmin stepping. The
+benches now preload the array through switches instead (section 2.8).
+
+2.7 Runs of this release's changes
+----------------------------------
+
+The clean clone CI run of commit 462b566 (run G of the datasheet) ran
+every bench of both configurations at every corner and ended SIGNOFF PASS
+for each, with every row met and the three planted faults of CI caught,
+the hold-SNM slip among them at 38.7 mV. Its figures are those of the
+datasheet, section 5.1. It read every bit right in all 17 march runs, with
+access at most 13.59 ns (ss_cold), as the stopped run of commit bc427d1
+had with the ``.ic`` preload.
+
+The retention with VDDL switched off was run once beside it, outside CI,
+with ``signoff sim signoff/dahram.toml retention --corner ss_cold --at
+vddl_off=1`` on the same commit (1,786 s of analysis): wake_errors,
+retention_errors and ret_errors were 0 bits, and READY rose 41.3 ns before
+the second rising edge after each release.
+
+Before that CI run, while the circuits were being changed, the changed
+benches were run with ``signoff sim`` at the corners their changes bear
+on, one process each, up to nine at a time on the eight cores. The table
+below lists them. The datasheet names them run E.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 28 32
+
+   * - Bench
+     - Commit
+     - Corners
+     - Figures
+   * - march, patterns 1 and 2, VDDL 0.8 V (the CI run)
+     - bc427d1
+     - tt, ss_cold, ff_hot, sf_cold
+     - 0 bits wrong, 0 hold errors, access at most 13.59 ns (ss_cold)
+   * - failsafe
+     - 96e25e0
+     - all five
+     - failsafe_active_ua 0.0021 to 0.059 uA (ff_hot), PD_H 22 to 111 ns
+       after VDDL falls through half its level
+   * - ls_bank's own sign-off
+     - 876da82
+     - all five
+     - DRC clean, LVS matched, bank_delay_ns 5.51 ns (ss_cold), the
+       planted mirror fault caught
+   * - shifter, nominal
+     - 876da82
+     - all five
+     - rise 5.50 ns, fall 4.53 ns (ss_cold), skew 9.72 % (ff_hot, 1.2 V)
+   * - startup
+     - 96e25e0; bc427d1, tt at f5b39ba with the same circuits
+     - ss_cold; tt, ff_hot, sf_cold and fs_hot
+     - startup_errors 0 at every corner
+   * - lowv, under Sparse
+     - 6d30a76
+     - tt
+     - 0 bits wrong, 1,415 s of analysis
+   * - model
+     - e614974, 266d103
+     - tt and ss_cold; ff_hot, sf_cold and fs_hot
+     - model_error_pct at most 7.79 % (fs_hot), read_margin_sigma at least
+       13.96 sigma (fs_hot), min_vddl_v 0.659 V (sf_cold), no read wrong
+   * - retention
+     - fa1f3a3, 6d30a76, bc427d1
+     - ss_cold and ff_hot; tt; sf_cold and fs_hot
+     - wake_errors, retention_errors and ret_errors 0 bits at every corner,
+       READY 41.2 (ss_cold) to 46.4 ns (ff_hot) before the second rising
+       edge after each release
+   * - pdcurrent
+     - bc427d1
+     - ff_hot
+     - pd_current_ua 0.239 uA (VDDL 1.8 V), pd_current_vret_ua 0.089 uA
+   * - power
+     - bc427d1
+     - tt
+     - power_uw 73.3 uW (75.0 uW in run A), no read wrong
+   * - snm, with the hold SNM at VRET
+     - 0694026
+     - all five, 0 and 70 C, 30 samples
+     - read_snm_mv 203.1 mV, hold_snm_mv 117.5 mV (sf_cold, 0 C)
+
+The retention runs at ss_cold and ff_hot read one word of every row after
+the wake. The benches not in the table (saoffset, column, writemargin,
+seqbench, seqflow) and the march at fs_hot, its pattern 0 runs and its
+runs at VDDL 1.8 V were not run in that way, and the CI run of commit
+462b566 ran them all.
+
+2.8 The array's preload
+-----------------------
+
+Every whole-macro bench that reads a word it has not written starts from a
+preloaded array. Each of the 512 storage nodes is tied through a switch to
+a source at its preloaded level (10 ohm on, 1e15 ohm off), and the switches
+open 30 ps into the transient, so the cells start in their stored states
+and are free from then on. The stimulus writer types the switches out in
+place of the ``.ic`` lines of the earlier releases.
+
+The table below compares the two on copies of the tt march deck (pattern 1)
+of the stopped clean clone CI run of commit bc427d1, one ngspice process
+each with signoff's start-up file. The 2 ns copies ran on an idle machine,
+and the 400 ns copies (four cycles) ran beside the clean clone CI run of
+commit 462b566, nine to ten processes on the eight cores. Processor times
+compare within each pair only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 18 18 24
+
+   * - Preload
+     - Cut at
+     - Operating point
+     - Transient
+     - Iterations, timepoints of the transient
+   * - ``.ic`` on both storage nodes
+     - 2 ns
+     - 204.8 s
+     -
+     -
+   * - switches on both storage nodes
+     - 2 ns
+     - 4.8 s
+     -
+     -
+   * - switches on q alone
+     - 2 ns
+     - 4.2 s
+     -
+     -
+   * - none (cells at 0.747 V)
+     - 2 ns
+     - 4.5 s
+     -
+     -
+   * - ``.ic`` on both storage nodes
+     - 400 ns
+     - 688 s
+     - 145 s
+     - 4,515 and 756
+   * - switches on both storage nodes
+     - 400 ns
+     - 8 s
+     - 166 s
+     - 4,551 and 772
+
+Nearly all of the ``.ic`` operating point is matrix load time (204.3 of
+205.4 s), and it grows with the number of ``.ic`` nodes (section 2.6), so
+every whole-macro run paid 3 to 11 minutes of processor time for it
+depending on the load. With the switches the cells hold their states
+through the operating point, and the transient takes the same iterations
+and timepoints within 3 %. Both nodes of each cell are switched, as
+``.ic`` set both, so the start does not lean on the cell's own inverters.
+
+2.9 Bypass and the retention bench's reads
+------------------------------------------
+
+The march, retention, start-up, power, model-read and demonstration decks
+set ngspice's ``bypass``, which skips the evaluation of a device whose
+terminal voltages have not moved since its last evaluation. The low-VDDL
+deck (Sparse, section 2.5) and the power-down current deck, whose figure
+is a leakage current, run without it.
+
+The table below gives copies of the tt march deck (pattern 1) of the clean
+clone CI run of commit 462b566, cut at 1 us (the wake and the first eight
+writes), one ngspice process each with signoff's start-up file. Each copy
+wrote the storage node q of all 256 cells at its end, compared with the
+copy at the sign-off settings (KLU, Gear, reltol 3e-4, trtol 7). The first
+four rows ran together, four processes on the eight cores; the fifth ran
+in a later group of five; the last two are means of four copies each that
+ran together, eight processes on the eight cores, as in CI. Processor
+times compare within each group only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 12
+
+   * - Setting added to the sign-off's
+     - Analysis
+     - Timepoints
+     - Iterations
+     - Cells changed
+   * - none
+     - 287 s
+     - 3,390
+     - 14,671
+     - 0
+   * - ``bypass=1``
+     - 240 s
+     - 3,400
+     - 14,682
+     - 0
+   * - ``reltol=5e-4``
+     - 247 s
+     - 2,718
+     - 12,591
+     - 0
+   * - ``reltol=1e-3``
+     - 202 s
+     - 1,885
+     - 10,063
+     - 55
+   * - ``chgtol=1e-13`` with ``bypass=1``
+     - 131 s
+     - 1,113
+     - 7,565
+     - 64
+   * - none, eight together
+     - 369 s
+     - 3,390
+     - 14,671
+     - 0
+   * - ``bypass=1``, eight together
+     - 292 s
+     - 3,400
+     - 14,682
+     - 0
+
+``itl4`` of 30 and 100, ``maxord=3``, ``newtrunc``, ``abstol=1e-11``, a
+largest step of 25 ns in place of 5 ns, and ``reltol=1e-3`` with
+``trtol=2.1`` (the same truncation tolerance as now, with looser Newton
+tolerance) each left the timepoints and iterations within 3 % of the
+sign-off's and changed no cell. So the step is set by the truncation error
+of the devices' small charges, whose tolerance rests on ``chgtol`` below
+10 fC, and each setting here that loosens it flipped idle cells, most in
+whole rows (under ``reltol=1e-3`` cells of rows 4, 5, 10, 11, 13 and 14,
+none of them written; row 10 went over in one step at 453.6 ns with its
+wordline below 0.012 V; design failures, section 6).
+Those stay as they are. Bypass changes neither the steps nor the
+iterations, and saved a fifth of the processor time with eight processes
+on the machine, against a sixth with four, likely because the copies that
+skip their idle devices read less of the memory that the processes share
+(not measured: this machine gives no cache counters).
+
+In the same copies the analysis of the first microsecond took 266 s alone
+and 369 s with eight together, and a copy of the march deck of commit
+dafbc54 took as many timepoints and iterations within 1 % as that of
+commit 462b566, so the march's rise from at most 1,500 s of analysis a
+run in the CI run of commit dafbc54 to 2,400 to 3,400 s here is the
+machines' speed and the load of eight runs, not the circuit.
+
+The retention bench reads five words after its power-down at the corner's
+VDDH, in place of one in every row: the two written just before it (rows
+0 and 1), the two that the retention at VRET then overwrites (rows 5 and
+10) and one in row 15. Every other cell's state after that power-down is
+still checked, at the storage nodes at the end of the run. This takes 11
+read cycles of about 300 timepoints each out of each of the five runs,
+about a quarter of the bench.
+
+The clean clone CI run of commit 18878ab (``.ci/run`` with an empty HOME
+and CI=true, on this session's machine, nothing else running) ended
+SIGNOFF PASS for both configurations, with all 32 rows met and the three
+faults of CI caught, after 7,768 s (129.5 minutes). Its benches took 958
+CPU-minutes of analysis, against 1,146 in the run of commit 462b566:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench
+     - 462b566, CPU-min
+     - 18878ab, CPU-min
+     - Bypass
+   * - march, 17 runs
+     - 769.2
+     - 597.9
+     - yes
+   * - retention, 5 runs
+     - 160.2
+     - 100.2
+     - yes, and five reads in place of 16
+   * - startup, 5 runs
+     - 61.7
+     - 58.5
+     - yes
+   * - model, 5 runs
+     - 59.3
+     - 82.6
+     - on its whole-macro reads only
+   * - power
+     - 23.4
+     - 23.2
+     - yes
+   * - shifter, 40 runs
+     - 35.5
+     - 47.9
+     - no
+   * - pdcurrent, 3 runs
+     - 14.7
+     - 17.8
+     - no
+   * - lowv
+     - 13.5
+     - 19.7
+     - no
+   * - the others
+     - 8.5
+     - 10.0
+     - no
+
+The benches without bypass took 18 to 46 % longer in the new run, so the
+two runs met different machine speeds or loads, and the saving of the
+decks with bypass is not read off this table alone. The march ended at 84
+minutes and the last bench at 116.5; the faults then took 458 s. Every
+figure that the two runs share is the same at the precision the datasheet
+gives, except model_error_pct, 7.68 % against 7.79 % (fs_hot), whose
+transistor-level access moved by about 0.1 %: access_ns 13.59 ns,
+power_uw 73.35 uW, pd_current_ua 0.239 uA, pd_current_vret_ua 0.0889 uA,
+failsafe_active_ua 0.0595 uA, every error count 0. So bypass moves the
+figures of these benches by less than 1 %. The datasheet keeps run G's
+figures.
+
+2.10 The run-time table of this release
+---------------------------------------
+
+RUNTIME_PLACEHOLDER
+
+2.11 Trials of this release
+---------------------------
+
+The trials below were run on this release's netlists with ``signoff sim``
+at one corner, or on copies of its decks, while other runs shared the
+eight cores, so their processor times compare within each row only.
+
+The march's time step was traced on copies of the tt march deck (pattern
+1, VDDL 0.8 V). In an 11-cycle copy, 3,976 timepoints were taken and
+1,125 of them rejected (28.3 %), with 17,162 Newton iterations, and the
+full 66.5-cycle run took 26,546 timepoints, 7,594 rejected, 114,609
+iterations and 1,763 s of analysis. The accepted points fall in two
+windows of about 10 ns in each cycle. After the falling CLK edge, CLK_H
+falls 3.7 ns later through its shifter, then the wordline, PCHB, the
+bitline precharge and the address shifters' outputs switch between 4.3 and
+6.3 ns; that window takes about 120 points a cycle with a median step of
+30 ps. After the rising edge, CLK_H, WLEN, the wordline, the bitlines,
+SAE and, in a read, the output latch and DOUT switch between 54 and 60 ns,
+with about 115 points a cycle. Between the windows the step sits at the
+largest step of 5 ns. The two windows hold 95 % of the iterations and
+98 % of the rejected points, counted by running the copy to several stop
+times. So the rejections come from the truncation error test as each
+stage of the macro starts to move, which the step grows past before the
+next stage is seen (inferred; ngspice names no node). Each source
+breakpoint restarts the step at a tenth of the gap to the next one, but
+that costs a few points a cycle. The table below gives the trials, each
+on the 11-cycle copy at tt unless named, with the 256 storage nodes at
+the end and DOUT's crossings compared with the same copy unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 16 12 12
+
+   * - Change
+     - Timepoints, rejected, iterations
+     - Against the copy unchanged
+     - Cells changed
+     - Largest access change
+   * - none
+     - 3,976, 1,125, 17,162
+     -
+     -
+     -
+   * - repeated PWL points dropped
+     - the same
+     - 0 %, 0 %
+     - 0
+     - 0 %
+   * - tstep of 5 ns
+     - the same
+     - 0 %, 0 %
+     - 0
+     - 0 %
+   * - largest step tclk/5
+     - 3,909, 1,120, 17,186
+     - -1.7 %, +0.1 %
+     - 0
+     - 0.05 %
+   * - bypass off
+     - 3,941, 1,100, 16,995
+     - -0.9 %, -1.0 %, and slower
+     - 0
+     - 0.15 %
+   * - pins but PD switched with the falling CLK edge
+     - 3,782, 1,091, 16,517
+     - -4.9 %, -3.8 %
+     - 0
+     - 0.01 %
+   * - the same at ss_cold
+     - 3,687, 1,013, 16,582
+     - -6.5 %, -5.7 %
+     - 0
+     - 0.14 %
+   * - the same at ff_hot
+     - 3,587, 1,015, 15,364
+     - -8.5 %, -8.2 %
+     - 0
+     - 0.01 %
+   * - every pin with the falling edge, full run at tt
+     - 24,943, 7,247, 109,267
+     - -6.0 %, -4.7 %
+     - 0
+     - 0.17 %
+
+Switching the pins with the falling CLK edge saves 5 to 8 % of the march,
+because the address shifters then switch inside the falling edge's window
+rather than after it. It moves every bench's stimulus, and it was run at
+three corners on short copies and at tt in full only, so it is not taken
+into this release. PD would stay 2 ns after the edge, because its release
+with the edge would race the sequencer's falling-edge flop.
+
+The shifter bench ran with the step capped at its tstep of 20 ps, about
+11,000 timepoints a run. The table below compares that cap with larger
+ones at ss_cold (30 mismatch samples and the nominal runs at VDDL 0.8 and
+1.2 V) and ff_hot (nominal runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - 20 ps
+     - 50 ps
+     - 100 ps
+     - 250 ps
+   * - shifter_rise_ns, ss_cold
+     - 5.4993 ns
+     - 5.5026 ns
+     - 5.5065 ns
+     - 5.5255 ns
+   * - shifter_fall_ns, ss_cold
+     - 4.5301 ns
+     - 4.5266 ns
+     - 4.5186 ns
+     - 4.5004 ns
+   * - shifter_mismatch_delay_ns, ss_cold
+     - 5.9736 ns
+     - 5.9761 ns
+     - 5.9777 ns
+     - 5.9998 ns
+   * - skew at VDDL 1.2 V, ss_cold
+     - 0.61 %
+     - 0.84 %
+     - 1.61 %
+     - 1.88 %
+   * - shifter_rise_ns, ff_hot
+     - 2.0442 ns
+     - 2.0463 ns
+     -
+     -
+   * - shifter_fall_ns, ff_hot
+     - 1.5617 ns
+     - 1.5542 ns
+     -
+     -
+   * - skew at VDDL 1.2 V, ff_hot
+     - 9.72 %
+     - 10.90 %
+     -
+     -
+   * - analysis of the 32 runs at ss_cold
+     - 4,758 s
+     - 444 s
+     - 721 s
+     - 866 s
+
+A 50 ps cap moves every delay by less than 0.5 %, but the skew, a small
+difference of two delays under 1 ns, by 1.2 points at ff_hot. So the
+bench caps the step at 50 ps below VDDL 1 V and keeps 20 ps above it,
+where the skew row is taken. The ff_hot runs with that rule gave
+shifter_skew_pct 9.72 % as before. The ss_cold times of each column ran
+under different loads, between four and sixteen processes on the eight
+cores.
+
+The model bench's three whole-macro reads became one run a corner: a wake
+at VDDL 0.8 V and two reads, then VDDL ramped in one cycle to 1.2 V with
+the pin drivers' supply, the pin levels and the clock following it, a
+settling cycle, two reads, and the same to 1.8 V. The access times agree
+with the three separate runs within 0.5 % (8.205, 5.461 and 4.898 ns
+against 8.207, 5.465 and 4.873 ns at tt), and model_error_pct was 2.37 %
+at tt, 4.34 % at ss_cold and 4.28 % at ff_hot. Run side by side with the
+three runs, the one run took 6 to 17 % more analysis (219 s against 195 s
+at tt, 219 s against 198 s at ss_cold, 214 s against 184 s at ff_hot),
+because its ramp and settling cycles are clocked cycles where the
+separate runs' wakes at 1.2 and 1.8 V were power-down cycles. It is kept,
+since it costs less than a minute of CI and reads all three VDDL values
+after one wake.
+
+The power bench reads and writes 16 random words in place of 32. Its
+cycles average 50 to 60 uW in a read and 85 to 107 uW in a write at tt,
+so the average of N accesses has a standard error of about 30/sqrt(N) %
+of the mean. The bench prints the mean plus three standard errors of its
+cycle averages as power_bound_uw, held to the limit of power_uw by a
+project row. At tt, 32 accesses gave power_uw 73.35 uW with a standard
+error of 5.2 % (825 s of analysis), and 16 accesses 68.53 uW with 8.3 %,
+a bound of 86.9 uW (392 s).
+
+STARTUP_PLACEHOLDER
 
 3 Split against offset
 ======================

@@ -403,3 +403,174 @@ Cause
 
 Fix
   BUFFER_PORTS_ARGS names buf_2, and the setup slack is 1.244 ns.
+
+20 Shifter fit with a free threshold
+====================================
+
+Seen
+  With the shifters fitted at VDDL 0.9, 1.1, 1.5 and 1.7 V, the model read
+  16.52 ns at ss_cold and VDDL 0.8 V against 13.48 ns on transistors, 22.5 %
+  over the 15 % of model_error_pct. The CLK up-shifter alone was 7.5 ns in
+  the fit and 5.45 ns in the shifter bench at 0.8 V.
+
+Cause
+  The alpha-power fit, with Vt free and no fixed part, set Vt at 0.748 V
+  from four points well above it, so its delay rose too steeply below
+  0.9 V.
+
+Fix
+  Each shifter's delay is t0 + k VDDL / (VDDL - Vt)^alpha, with a fixed
+  part t0 for its VDDH stages and Vt read from its own VDDL input device in
+  the model bench's run of single devices, and only t0, k and alpha fitted.
+
+21 make reported a met march as a failure
+=========================================
+
+Seen
+  On a fresh clone with an empty HOME, ``make`` printed nothing for 29
+  minutes while its typical march ran, reported the march met (0 bits wrong,
+  access 8.198 ns at tt), then exited 2.
+
+Cause
+  ``signoff sim --at pattern=1`` judges every row of the march, and the row
+  address_errors is taken at pattern 0 alone, so it was reported as not
+  measured. signoff's start-up file also sets ``norefvalue``, so ngspice
+  printed no progress.
+
+Fix
+  ``make`` runs the demonstration bench through its own configuration,
+  whose one row is on that bench. The deck stops at the end of every cycle
+  to print a progress line, which ``python3 -m dahram.demo`` follows, and
+  the command exits 0 only when the row is met and every read in the
+  waveform table is right. The march stays in ``make check``.
+
+22 Demonstration stopped one half cycle short
+=============================================
+
+Seen
+  The first demonstration run ended at 1.0 us, before the last read was
+  sampled at 1.049 us, and the command failed with the sample outside the
+  run.
+
+Cause
+  The progress loop set a breakpoint at the end of the tenth cycle and
+  resumed, and the run halted there with no resume after it, since the
+  sequence lasts ten and a half cycles.
+
+Fix
+  No breakpoint is set at the last whole cycle, so the last resume runs to
+  the end of the transient.
+
+23 Fail-safe shifter's sensing stack drew current while active
+==============================================================
+
+Seen
+  With PD low and VDDL present, ls_up_fs drew 0.37 to 1.24 uA from VDDH at
+  the five corners (failsafe bench, VDDL 0.8 V), 0.75 uA at tt.
+
+Cause
+  The pull-up of the sense node, MFS1 and MFS2, is on whenever the mirror
+  output a is low, and MFS3 holds the node low against it for as long as
+  VDDL is present. A gate on VDDL cannot turn a VDDH device off when VDDL is
+  0.8 V and VDDH 1.98 V.
+
+Fix
+  Three hvt devices with their gates on VDDL, MFS5 to MFS7, sit at the foot
+  of the stack, where the body effect raises their threshold. With VDDL at
+  0.8 V they leave 0.059 uA at ff_hot and less elsewhere, and with VDDL
+  absent the stack still pulls the sense node up and PD_H rises 22 to 111
+  ns after VDDL falls through half its level.
+
+24 Long hvt devices rejected by the ss models
+=============================================
+
+Seen
+  A first cut of MFS5 as one pfet_01v8_hvt 12 um and then 16 um long gave
+  no operating point in a plain ngspice deck at ss, which stopped with a
+  fatal BSIM4 parameter check. signoff's start-up file turns the model
+  check off, so its runs went on with the same device.
+
+Cause
+  The ss models of pfet_01v8_hvt fail their own parameter check for a length
+  of 7 um or more, as 6 um passes. The fail-safe's first failure
+  (section 1) had the same cause at 8 um.
+
+Fix
+  MFS5 to MFS7 are three devices 6 um long in series.
+
+25 Mirror pair drawn from fingers of two widths
+===============================================
+
+Seen
+  In the drawn bank MP2 was four 0.5 um fingers about one 0.42 um MP1
+  finger, so the mirror's ratio of 4.76 was set by width and the
+  common-centroid placement matched fingers that were not alike.
+
+Cause
+  The schematic sized MP1 at the kit's minimum width and MP2 for a ratio of
+  about five, and the layout script split only MP2 into fingers.
+
+Fix
+  MP1 is one 0.5 um finger, so the pair is five fingers of one width with
+  MP1 in the centre and a dummy at each end, and the ratio of 4 is set by
+  count. The layout script now stops on a mirror whose fingers differ in
+  width. The bank's delay moved from 5.46 to 5.51 ns at ss_cold (ls_bank
+  sign-off run of this change).
+
+26 CI past its limit
+====================
+
+Seen
+  The clean clone CI run of commit 82798fb did not end within CI's 120
+  minutes. Its march runs had taken 2,391 to 2,766 s of analysis each in a
+  stopped clean clone run of commit bc427d1 on the same kind of machine,
+  against at most 1,500 s in the CI run of commit dafbc54.
+
+Cause
+  The machines that CI runs on differ in speed by 1.6 times or more, and
+  every whole-macro run paid for the ``.ic`` preload of the array's 512
+  storage nodes in its operating point. In a copy of the tt march deck
+  that operating point took 205 s of analysis on an idle machine and 688 s
+  beside a CI run, nearly all of it in matrix loads, which grow with the
+  number of ``.ic`` nodes (design review, section 2.6).
+
+Fix
+  Each storage node is now tied to its preloaded level by a switch that
+  opens 30 ps into the transient (dahram stimulus writer), and the same
+  operating point takes 6 to 8 s. The cells start in the states the
+  ``.ic`` lines gave them, and the transient of the same copy took as many
+  timepoints and iterations within 3 % (design review, section 2.8). The
+  clean clone CI run of commit 462b566 ended SIGNOFF PASS after 151.4
+  minutes on this session's machine, whose processor is at least 2.06
+  times slower than that of the run of commit dafbc54, so CI's time stays
+  open on machines this slow (design review, section 2.4).
+
+27 CI past its limit again
+==========================
+
+Seen
+  The clean clone CI run of commit 308dee6, on the machine that CI
+  assigns, did not end within its 7,200 s. In a clean clone run of the same
+  commit here the march's 17 runs took 600 CPU-minutes of analysis, and the
+  run was past 107 minutes when the session ended.
+
+Cause
+  The preload switches (section 26) removed the operating point's cost,
+  but the transient of a whole-macro run is still bound by device loads:
+  3,381 MOSFETs, each with a model card of its own from the kit's
+  per-instance models, 18,172 equations and about 290 timepoints of a
+  few Newton iterations in each active cycle. Eight such runs together
+  each took 1.4 times as long as one alone (design review, section 2.9).
+  The step is set by the truncation error of small device charges, and
+  every looser tolerance tried flipped idle cells (section 6), so the
+  steps can't be made longer.
+
+Fix
+  The whole-macro decks other than the low-VDDL and power-down current
+  decks set ngspice's ``bypass``, which saved a fifth of the processor time
+  of eight copies of the march deck run together, with the same timepoints
+  and every cell kept, and the retention bench reads five words after its
+  first power-down in place of one in every row (design review, section
+  2.9). The clean clone CI run of commit 18878ab on this session's machine
+  ended SIGNOFF PASS after 129.5 minutes, with 958 CPU-minutes of
+  analysis against 1,146, so CI's time stays open on machines this slow.

@@ -27,7 +27,7 @@ set devices {
         MNO1   nfet_01v8       0.42  0.15  1    ob    a     VSS
         MNO2   nfet_01v8       0.42  0.15  1    ob    c     VSS
         MNO3   nfet_01v8       1.00  0.15  1    OUT   ob    VSS
-        MP1    pfet_01v8_hvt   0.42  0.15  1    y     y     VDDH
+        MP1    pfet_01v8_hvt   0.50  0.15  1    y     y     VDDH
         MP2    pfet_01v8_hvt   2.00  0.15  4    a     y     VDDH
         MD     pfet_01v8       0.42  0.50  1    y     y     a
         MPY    pfet_01v8_hvt   0.42  3.00  1    y     a     VDDH
@@ -351,6 +351,7 @@ proc fingers_of {cell item} {
         if {$n_o % 2} {error "$outer needs an even number of fingers"}
         set w_i [expr {$w_i / $n_i}]
         set w_o [expr {$w_o / $n_o}]
+        if {abs($w_i - $w_o) > 1e-6} {error "$inner and $outer need fingers of one width"}
         set dummy [list $model_o $w_o $l_o [list $source_o $source_o $source_o]]
         set result [list $dummy]
         for {set k 0} {$k < $n_o / 2} {incr k} {

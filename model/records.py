@@ -12,7 +12,7 @@ from pathlib import Path
 
 from model import stages
 from model.bench import READ_VDDL
-from model.stages import Parameters, Shifter
+from model.stages import Parameters
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SWEEP_VDDL = [round(0.6 + 0.1 * step, 1) for step in range(13)]
@@ -26,9 +26,7 @@ class RecordError(ValueError):
 
 def load(path):
     record = json.loads(Path(path).read_text())
-    fields = dict(record["parameters"])
-    fields["up"], fields["down"] = Shifter(**fields["up"]), Shifter(**fields["down"])
-    record["model"] = Parameters(**fields)
+    record["model"] = Parameters.from_dict(record["parameters"])
     return record
 
 
@@ -125,16 +123,16 @@ def plot_access(corners, path):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
-    for name in CORNERS:
+    for name in [name for name in CORNERS if name in corners]:
         record = corners[name]
         p = record["model"]
         threshold = stages.min_vddl_v(p, record["temp"])
-        fitted = [0.8 + 0.01 * step for step in range(101)]
+        fitted = [0.9 + 0.01 * step for step in range(81)]
         line, = axes.plot(fitted, [stages.access_ns(p, vddl) for vddl in fitted], label=name)
-        # below 0.8 V the shifter fits are extrapolated, so dashed
-        below = [0.6 + 0.01 * step for step in range(21)]
-        below = [vddl for vddl in below if vddl >= threshold and math.isfinite(stages.access_ns(p, vddl))]
-        axes.plot(below, [stages.access_ns(p, vddl) for vddl in below], "--", color=line.get_color())
+        # outside 0.9 to 1.7 V the shifter fits are extrapolated, so dashed
+        for outside in ([0.6 + 0.01 * step for step in range(31)], [1.7 + 0.01 * step for step in range(11)]):
+            outside = [vddl for vddl in outside if vddl >= threshold and math.isfinite(stages.access_ns(p, vddl))]
+            axes.plot(outside, [stages.access_ns(p, vddl) for vddl in outside], "--", color=line.get_color())
         points = [(float(vddl), pair[1]) for vddl, pair in record["reads"].items() if not pair[0]]
         axes.plot([vddl for vddl, _ in points], [ns for _, ns in points], "o", color=line.get_color(), markersize=4)
     axes.axhline(40, color="black", linestyle=":", linewidth=0.8)
@@ -186,12 +184,12 @@ def document(corners, supply, made):
         "simulations at that corner, on schematics with the extracted shifter bank.",
         "",
         "1 Access time against VDDL", "==========================", "",
-        "The table below gives the model's access time in ns. The shifter fits hold from 0.8 V to 1.8 V, "
-        "so the times below 0.8 V extrapolate them. Below a corner's conversion threshold the up-shifters "
+        "The table below gives the model's access time in ns. The shifter fits come from 0.9, 1.1, 1.5 and "
+        "1.7 V, so the times below 0.9 V and above 1.7 V extrapolate them. Below a corner's conversion threshold the up-shifters "
         "do not switch (no conversion), and where VDDL is under the threshold voltage of a fit the fit "
         "gives no delay (beyond the fit).",
         "", access_table(corners), "",
-        "The model is checked against short whole-macro reads on transistors at three VDDL values, "
+        "The model is checked against whole-macro reads on transistors at three VDDL values, "
         "as the table below shows.",
         "", comparison_table(corners), "",
         "2 Read failure against VDDH and temperature", "===========================================", "",
@@ -209,9 +207,25 @@ def document(corners, supply, made):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model records from model bench runs")
     parser.add_argument("corners", help="signoff sim output of the model bench at the five corners")
-    parser.add_argument("supply", help="signoff sim output of the model bench's blocks over VDDH and temperature")
+    parser.add_argument("supply", nargs="*",
+                        help="signoff sim output of the model bench's blocks over VDDH and temperature")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--access-plot", metavar="PATH",
+                        help="only plot the access time of the corners in the folders given, to PATH")
     arguments = parser.parse_args(argv)
+    if arguments.access_plot:
+        try:
+            found = {}
+            for folder in [arguments.corners] + arguments.supply:
+                found.update({record["corner"]: record for record in runs(folder)})
+            plot_access(found, arguments.access_plot)
+        except (RecordError, KeyError, OSError, json.JSONDecodeError) as error:
+            print(f"records failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(arguments.supply) != 1:
+        parser.error("give the folder of the five corners and the folder of the supply sweep")
+    arguments.supply = arguments.supply[0]
     try:
         corners = by_corner(runs(arguments.corners))
         supply = runs(arguments.supply)

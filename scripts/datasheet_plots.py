@@ -24,6 +24,7 @@ from model.records import CORNERS, RecordError, by_corner, runs  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = (5.5, 3.4)
 DPI = 110
+PLOTS = ("shifter", "offset", "butterfly", "power")
 
 
 def save(figure, path):
@@ -149,14 +150,22 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the records' runs")
     parser.add_argument("records", help="folder of make records and the power runs")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--only", choices=PLOTS, help="draw one plot, from the runs it needs alone")
     arguments = parser.parse_args()
     doc = Path(arguments.doc)
+    wanted = {arguments.only} if arguments.only else set(PLOTS)
+    power, down = {}, {}
     try:
-        corners = by_corner(runs(Path(arguments.records, "corners")))
-        shifter_plot(corners, doc / "shifter_delay.png")
-        offset_plot(corners, doc / "sa_offset.png")
-        butterfly_plot(Path(arguments.records, "corners/spec/model/tt"), doc / "snm_butterfly.png")
-        power, down = power_plot(arguments.records, doc / "power_vddl.png")
+        if wanted & {"shifter", "offset"}:
+            corners = by_corner(runs(Path(arguments.records, "corners")))
+        if "shifter" in wanted:
+            shifter_plot(corners, doc / "shifter_delay.png")
+        if "offset" in wanted:
+            offset_plot(corners, doc / "sa_offset.png")
+        if "butterfly" in wanted:
+            butterfly_plot(Path(arguments.records, "corners/spec/model/tt"), doc / "snm_butterfly.png")
+        if "power" in wanted:
+            power, down = power_plot(arguments.records, doc / "power_vddl.png")
     except (RecordError, KeyError, OSError, ValueError) as error:
         print(f"datasheet plots failed: {error}", file=sys.stderr)
         return 1

@@ -14,10 +14,16 @@ from dahram import patterns, stimulus  # noqa: E402
 GENERATOR = "scripts/stimulus.py"
 
 
+# Benches whose every read follows a write of the same word. Their decks
+# leave the array unloaded, since no read depends on a preloaded cell.
+UNLOADED = {"demo"}
+
+
 def benches():
-    yield "march", [patterns.march(pattern) for pattern in (0, 1, 2)], None
+    yield "march", [patterns.march(pattern) for pattern in (0, 1, 2)], None, True
     for name, build in patterns.SEQUENCES.items():
-        yield name, [build()], patterns.startup_schedule() if name == "startup" else None
+        schedule = patterns.SCHEDULES.get(name)
+        yield name, [build()], schedule() if schedule else None, name not in UNLOADED
 
 
 def main():
@@ -28,9 +34,11 @@ def main():
     arguments = parser.parse_args()
 
     stale = []
-    for name, sequences, cycles in benches():
+    for name, sequences, cycles, loaded in benches():
         path = os.path.join(arguments.out, f"{name}_stim.spice")
-        text = stimulus.deck_text(sequences, GENERATOR, cycles=cycles)
+        text = stimulus.deck_text(sequences, GENERATOR, cycles=cycles, preload_cells=loaded)
+        if name == "model":
+            text = stimulus.step_vddl(text, sequences[0], patterns.MODEL_VDDL[0], patterns.model_steps())
         if arguments.check:
             try:
                 with open(path) as handle:

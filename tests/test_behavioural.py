@@ -29,6 +29,7 @@ SEQUENCES = {
     "march_checkerboard": lambda: patterns.march(1),
     "march_inverse": lambda: patterns.march(2),
     "retention": patterns.retention,
+    "retention_vret": patterns.retention_vret,
     "wake": patterns.wake,
     "low_supply": patterns.low_supply,
     "random_accesses": patterns.random_accesses,
@@ -73,10 +74,18 @@ def summary(output):
     return figures
 
 
-def simulate(image, sequence, folder):
+def lowered(level=700, restore=None):
+    """Plusargs that lower VDDH as the retention bench does."""
+    schedule = patterns.retention_schedule()
+    if restore is None:
+        restore = schedule["ret_up"] + schedule["ret_ramp"]
+    return [f"+level={level}", f"+lower={schedule['ret_down']}", f"+restore={restore}"]
+
+
+def simulate(image, sequence, folder, supply=()):
     vectors, preload = write_vectors(sequence, folder)
     output = run_checked(["vvp", "-n", image, f"+vectors={vectors}", f"+preload={preload}",
-                          f"+cycles={len(sequence)}"])
+                          f"+cycles={len(sequence)}", *supply])
     return summary(output), output
 
 
@@ -94,7 +103,8 @@ def image(tmp_path_factory):
 @pytest.mark.parametrize("name", list(SEQUENCES))
 def test_sequence_on_model(image, tmp_path, name):
     sequence = SEQUENCES[name]()
-    figures, output = simulate(image, sequence, str(tmp_path))
+    supply = lowered() if name == "retention_vret" else ()
+    figures, output = simulate(image, sequence, str(tmp_path), supply)
 
     reads = sum(1 for cycle in sequence.cycles if cycle.is_read)
     writes = sum(1 for cycle in sequence.cycles if cycle.is_write)
@@ -126,3 +136,17 @@ def test_dout_reads_zero_after_a_wake(image, tmp_path):
     figures, output = simulate(image, patterns.Sequence(cycles, preload), str(tmp_path))
     assert figures["reads"] == 4
     assert figures["read_errors"] == 0, output
+
+
+def test_array_lost_below_vret(image, tmp_path):
+    sequence = patterns.retention_vret()
+    figures, _ = simulate(image, sequence, str(tmp_path), lowered(level=650))
+    assert figures["read_errors"] == len(patterns.RETENTION_WORDS)
+
+
+def test_array_lost_when_woken_at_vret(image, tmp_path):
+    """PD released while VDDH is still at VRET loses the array."""
+    sequence = patterns.retention_vret()
+    release = sequence.releases()[-1]
+    figures, _ = simulate(image, sequence, str(tmp_path), lowered(restore=release + 1))
+    assert figures["read_errors"] == len(patterns.RETENTION_WORDS)

@@ -11,8 +11,8 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from dahram import check, patterns  # noqa: E402
-from dahram.waves import WaveError, read_table  # noqa: E402
+from dahram import check, demo, patterns, stimulus  # noqa: E402
+from dahram.waves import Wave, WaveError, read_table  # noqa: E402
 
 PERIOD = 100e-9
 SUPPLY = 0.8
@@ -141,11 +141,152 @@ def test_ready_against_second_edge():
 
 def test_retention_complement():
     sequence = patterns.retention()
-    release = sequence.releases()[-1]
+    start, stop = sequence.phases["power_down"]
+    release = next(index for index in sequence.releases() if start <= index < stop)
     before = [index for index in reads(sequence) if index < release][-1]
     after = [index for index in reads(sequence) if index > release][0]
     assert sequence.cycles[before].expect == sequence.cycles[after].expect ^ 0xFF
     assert after == release + 2
+
+
+RETENTION = {"retention": patterns.retention, "retention_vret": patterns.retention_vret}
+
+
+def cell_table(values, vdd=1.8):
+    """Storage nodes of every cell, as preload.ctl and the end snapshot write them."""
+    table = {"cell": [], "q": [], "qb": []}
+    for index in range(patterns.ROWS * patterns.COLUMNS):
+        value = values[divmod(index, patterns.COLUMNS)]
+        table["cell"].append(index)
+        table["q"].append(vdd * value)
+        table["qb"].append(vdd * (1 - value))
+    return table
+
+
+def retention_waves(flips=(), bench="retention"):
+    """Pin waveforms of a retention bench, READY low from each PD to just after its release."""
+    sequence = RETENTION[bench]()
+    columns = synthesise(sequence, {}, flips=flips, ready_at=0, step=1e-9)
+    low = [(index * PERIOD, (index + 2.2) * PERIOD) for index, cycle in enumerate(sequence.cycles) if cycle.pd]
+    columns["ready"] = [0.0 if any(begin <= t < end for begin, end in low) else SUPPLY
+                        for t in columns["time"]]
+    return sequence, columns, cell_table(patterns.cell_values(sequence.contents()))
+
+
+@pytest.mark.parametrize("bench", sorted(RETENTION))
+def test_retention_clean(bench):
+    sequence, columns, cells = retention_waves(bench=bench)
+    result = check.figures(bench, sequence, columns, PERIOD, SUPPLY, vdd=1.8, cells=cells)
+    assert result["wake_errors"] == 0
+    assert result["errors"] == 0
+    assert result["ready_ns"] == pytest.approx(-30.0, abs=0.5)
+    assert ("ret_errors" in result) == (bench == "retention_vret")
+    assert result.get("ret_errors", 0) == 0
+
+
+def first_reads(sequence):
+    return {phase: next(index for index in reads(sequence) if start <= index < stop)
+            for phase, (start, stop) in sequence.phases.items()}
+
+
+def test_retention_errors_by_phase():
+    first = first_reads(patterns.retention())
+    flips = [(first["wake"], 1), (first["power_down"], 2), (first["power_down"], 3)]
+    sequence, columns, cells = retention_waves(flips)
+    result = check.figures("retention", sequence, columns, PERIOD, SUPPLY, vdd=1.8, cells=cells)
+    assert (result["wake_errors"], result["errors"]) == (1, 2)
+
+
+def test_retention_vret_errors_by_phase():
+    first = first_reads(patterns.retention_vret())
+    flips = [(first["wake"], 1), (first["power_down"], 2), (first["power_down"], 3), (first["vret"], 0)]
+    sequence, columns, cells = retention_waves(flips, "retention_vret")
+    result = check.figures("retention_vret", sequence, columns, PERIOD, SUPPLY, vdd=1.8, cells=cells)
+    assert (result["wake_errors"], result["errors"], result["ret_errors"]) == (1, 2, 1)
+
+
+@pytest.mark.parametrize("bench, figure", [("retention", "errors"), ("retention_vret", "ret_errors")])
+def test_retention_counts_cells(bench, figure):
+    sequence, columns, cells = retention_waves(bench=bench)
+    cells["q"][17], cells["qb"][17] = cells["qb"][17], cells["q"][17]
+    cells["q"][200] = cells["qb"][200] = 0.9
+    result = check.figures(bench, sequence, columns, PERIOD, SUPPLY, vdd=1.8, cells=cells)
+    assert result[figure] == 2
+
+
+@pytest.mark.parametrize("bench", sorted(RETENTION))
+def test_retention_needs_every_cell(bench):
+    sequence, columns, cells = retention_waves(bench=bench)
+    cells = {name: values[:-1] for name, values in cells.items()}
+    with pytest.raises(check.CheckError):
+        check.figures(bench, sequence, columns, PERIOD, SUPPLY, vdd=1.8, cells=cells)
+
+
+def test_retention_vret_extends_retention():
+    short, long = patterns.retention(), patterns.retention_vret()
+    assert long.cycles[:len(short)] == short.cycles
+    assert long.preload == short.preload
+    assert long.phases["vret"][0] == len(short)
+
+
+# ----------------------------------------------------------------------------
+# Preload check
+# ----------------------------------------------------------------------------
+
+def test_preload_clean():
+    sequence = patterns.march(1)
+    cells = cell_table(patterns.cell_values(sequence.preload))
+    assert check.preload_errors(sequence, cells, 1.8) == 0
+    check.check_preload(sequence, cells, 1.8)
+
+
+def test_preload_against_the_written_pattern():
+    sequence = patterns.march(1)
+    cells = cell_table(patterns.cell_values(sequence.contents()))
+    assert check.preload_errors(sequence, cells, 1.8) == 256
+
+
+@pytest.mark.parametrize("index", [0, 37, 255])
+def test_preload_one_cell_inverted(index):
+    sequence = patterns.march(2)
+    cells = cell_table(patterns.cell_values(sequence.preload))
+    cells["q"][index], cells["qb"][index] = cells["qb"][index], cells["q"][index]
+    assert check.preload_errors(sequence, cells, 1.8) == 1
+    with pytest.raises(check.CheckError, match="1 cells off their preload"):
+        check.check_preload(sequence, cells, 1.8)
+
+
+def test_preload_cell_at_mid_rail():
+    sequence = patterns.retention()
+    cells = cell_table(patterns.cell_values(sequence.preload))
+    cells["q"][100] = cells["qb"][100] = 0.9
+    assert check.preload_errors(sequence, cells, 1.8) == 1
+
+
+@pytest.mark.parametrize("column", ["q", "qb"])
+def test_preload_table_short(column):
+    sequence = patterns.march(0)
+    cells = cell_table(patterns.cell_values(sequence.preload))
+    cells[column] = cells[column][:-1]
+    with pytest.raises(check.CheckError):
+        check.preload_errors(sequence, cells, 1.8)
+
+
+def test_preload_time_before_first_access():
+    for sequence in (patterns.march(0), patterns.march(1), patterns.retention(), patterns.random_accesses()):
+        first = next(index for index, cycle in enumerate(sequence.cycles) if cycle.is_read or cycle.is_write)
+        t = sequence.preload_time(PERIOD)
+        assert first * PERIOD + patterns.INPUT_DELAY + EDGE < t < patterns.rise_time(first, PERIOD)
+
+
+def test_startup_preload_checked_before_vddh_is_cut():
+    sequence = patterns.startup()
+    assert 0 < sequence.preload_time(PERIOD) < patterns.STARTUP_VDDH_OFF * PERIOD
+
+
+def test_preload_time_without_access():
+    sequence = patterns.toggling_power_down()
+    assert sequence.preload_time(PERIOD) == pytest.approx(len(sequence) * PERIOD)
 
 
 def startup_waves(hdr_on_high_at=None, ready_times=None):
@@ -185,6 +326,35 @@ def test_startup_late_ready(late):
     sequence, columns = startup_waves(ready_times=times)
     result = check.figures("startup", sequence, columns, PERIOD, SUPPLY, vdd=1.8)
     assert result["errors"] == 1
+
+
+def startup_clocked():
+    """Cycles of the start-up bench with a rising clock edge (benches/startup_clock.spice)."""
+    schedule = patterns.startup_schedule()
+    return {cycle for name in ("first", "second")
+            for cycle in range(schedule[f"clock_{name}"],
+                               schedule[f"clock_{name}"] + schedule[f"clock_{name}_edges"])}
+
+
+def test_startup_clock_takes_each_release_and_access():
+    """A rising clock edge in every cycle from each release to the read after it, a write before it."""
+    sequence = patterns.startup()
+    clocked = startup_clocked()
+    reads = [index for index, cycle in enumerate(sequence.cycles) if cycle.is_read]
+    assert len(sequence.releases()) == len(reads) == 2
+    for release, read_cycle in zip(sequence.releases(), reads):
+        assert set(range(release, read_cycle + 1)) <= clocked
+        assert sequence.cycles[read_cycle - 1].is_write
+    assert clocked == {cycle for release, read_cycle in zip(sequence.releases(), reads)
+                       for cycle in range(release, read_cycle + 1)}
+
+
+def test_startup_clock_is_held_without_a_supply():
+    """No clock edge from t = 0 until VDDL is up, nor from the cut of both supplies until VDDH is back."""
+    ramp = patterns.STARTUP_RAMP
+    absent = set(range(patterns.STARTUP_VDDL_ON + ramp))
+    absent |= set(range(patterns.STARTUP_SUPPLIES_OFF, patterns.STARTUP_VDDH_AGAIN + ramp))
+    assert not startup_clocked() & absent
 
 
 # ----------------------------------------------------------------------------
@@ -240,3 +410,130 @@ def test_stimulus_files_are_current():
     result = subprocess.run([sys.executable, "scripts/stimulus.py", "--check"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def preload_levels(text, pattern):
+    """Level each storage node is switched to, for one pattern of a march deck."""
+    sources = {"0": 0}
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("vpreload_") and fields[0] != "vpreload_on":
+            expression = fields[3].strip("{}").replace("vdd*", "")
+            sources[fields[1]] = eval(expression, {f"p{index}": int(index == pattern) for index in range(3)})
+        elif line.startswith("s_r"):
+            assert fields[3:] == ["preload_on", "0", "preload_switch"]
+            levels[fields[1]] = fields[2]
+    return {node: sources[target] for node, target in levels.items()}
+
+
+@pytest.mark.parametrize("pattern", [0, 1, 2])
+def test_preload_switches_hold_every_cell(pattern):
+    sequences = [patterns.march(index) for index in range(3)]
+    text = stimulus.deck_text(sequences, "test")
+    assert ".ic" not in text
+    levels = preload_levels(text, pattern)
+    assert len(levels) == 2 * patterns.ROWS * patterns.COLUMNS
+    expected = patterns.cell_values(sequences[pattern].preload)
+    for (row, column), value in expected.items():
+        node = f"xdut.xarray.xr{row}c{column}"
+        assert levels[f"{node}.q"] == value
+        assert levels[f"{node}.qb"] == 1 - value
+
+
+# ----------------------------------------------------------------------------
+# Demonstration
+# ----------------------------------------------------------------------------
+
+def write_run(folder, columns):
+    run = folder / "spec" / "demo" / "tt"
+    run.mkdir(parents=True)
+    names = list(columns)
+    with open(run / "demo.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_demonstration_reads_right(tmp_path):
+    sequence = patterns.demonstration()
+    write_run(tmp_path, synthesise(sequence, {}, step=0.5e-9))
+    assert demo.judge(str(tmp_path), sequence, 0) == 0
+
+
+def test_demonstration_fails_on_a_wrong_read(tmp_path, capsys):
+    sequence = patterns.demonstration()
+    last = reads(sequence)[-1]
+    write_run(tmp_path, synthesise(sequence, {}, flips=[(last, 6)], step=0.5e-9))
+    assert demo.judge(str(tmp_path), sequence, 0) == 1
+    assert "1 bits wrong" in capsys.readouterr().out
+
+
+def test_demonstration_fails_when_signoff_does(tmp_path):
+    sequence = patterns.demonstration()
+    write_run(tmp_path, synthesise(sequence, {}, step=0.5e-9))
+    assert demo.judge(str(tmp_path), sequence, 1) == 1
+
+
+def test_demonstration_fails_without_a_run(tmp_path):
+    assert demo.judge(str(tmp_path), patterns.demonstration(), 0) == 1
+
+
+def test_demonstration_reads_are_distinct():
+    sequence = patterns.demonstration()
+    reads_ = [cycle for cycle in sequence.cycles if cycle.is_read]
+    assert len({cycle.addr for cycle in reads_}) == len(reads_) == 4
+    assert all(cycle.expect != other.expect for cycle, other in zip(reads_, reads_[1:]))
+    assert len({cycle.addr >> 3 for cycle in reads_}) == 4
+
+
+def test_demonstration_progress_follows_the_log(tmp_path):
+    sequence = patterns.demonstration()
+    run = tmp_path / "spec" / "demo" / "tt"
+    assert demo.stage(str(tmp_path), sequence)[0] == "prepare"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Using KLU as Direct Linear Solver\n")
+    assert demo.stage(str(tmp_path), sequence)[0] == "op"
+    (run / "run.log").write_text("demo cycle 3 of 10\ndemo cycle 4 of 10\n")
+    key, line = demo.stage(str(tmp_path), sequence)
+    assert key == "cycle 4"
+    assert line == "cycle 5 of 10: write 0xC3 to word 21"
+    (run / "run.log").write_text("demo cycle 10 of 10\n")
+    assert demo.stage(str(tmp_path), sequence)[0] == "end"
+
+
+# ----------------------------------------------------------------------------
+# Power bench
+# ----------------------------------------------------------------------------
+
+def power_wave(levels, step=1e-9):
+    """A supply power that holds levels[index] through cycle index."""
+    times = [point * step for point in range(round(len(levels) * PERIOD / step) + 1)]
+    values = [levels[min(int(t / PERIOD), len(levels) - 1)] for t in times]
+    return Wave(times, values)
+
+
+def test_cycle_averages_known_answer():
+    levels = [0.0, 0.0, 50.0, 50.0, 150.0, 50.0]
+    averages = check.cycle_averages(power_wave(levels), PERIOD, 2, 6)
+    # each step from one level to the next is a 1 ns ramp, half a nanosecond's worth of either level
+    assert averages == pytest.approx([50.0, 50.5, 149.5, 50.0], abs=0.01)
+
+
+def test_cycle_averages_need_two_cycles():
+    with pytest.raises(check.CheckError):
+        check.cycle_averages(power_wave([50.0, 50.0, 50.0]), PERIOD, 2, 3)
+
+
+def test_power_spread():
+    sequence = patterns.random_accesses()
+    columns = synthesise(sequence, {})
+    levels = [60.0 + 20.0 * (index % 2) for index in range(len(sequence) + 1)]
+    wave = power_wave(levels, STEP)
+    columns["supply_uw"] = [wave.at(t) for t in columns["time"]]
+    result = check.figures("power", sequence, columns, PERIOD, SUPPLY)
+    count = len(sequence) - 2
+    assert result["errors"] == 0
+    assert result["cycle_sigma_uw"] == pytest.approx(10.0, rel=0.05)
+    assert result["power_sem_pct"] == pytest.approx(100 * 10.0 / count ** 0.5 / 70.0, rel=0.05)
+    assert result["power_bound_uw"] == pytest.approx(70.0 + 3 * 10.0 / count ** 0.5, rel=0.01)

@@ -37,12 +37,20 @@ module dahram (
 
     localparam WORDS = 32;
 
+    // VDDH levels in millivolts: the bottom of the operating range and VRET
+    localparam VDDH_MIN_MV = 1620;
+    localparam VRET_MV     = 700;
+
     reg [7:0] words [0:WORDS - 1];
     reg [7:0] latch;
     reg       hdr_on;
     reg       run;
 
     integer index;
+
+    // VDDH level, set by a testbench through this variable while VDDH is at 1
+    integer vddh_mv;
+    initial vddh_mv = 1800;
 
     wire [4:0] address = {A4, A3, A2, A1, A0};
     wire [7:0] din     = {DIN7, DIN6, DIN5, DIN4, DIN3, DIN2, DIN1, DIN0};
@@ -51,19 +59,31 @@ module dahram (
     // Supplies
     // ------------------------------------------------------------------------
 
-    wire powered  = (VDDH === 1'b1) && (VSS === 1'b0);
+    wire powered  = (VDDH === 1'b1) && (VSS === 1'b0) && (vddh_mv >= VRET_MV);
+    wire lowered  = powered && (vddh_mv < VDDH_MIN_MV);
     wire core_on  = powered && (VDDL === 1'b1);
 
     // The PD shifter is fail-safe, so power-down is read while VDDL is absent.
     wire pd_h     = (VDDL === 1'b1) ? PD : 1'b1;
     wire clk_h    = (VDDL === 1'b1) ? CLK : 1'b0;
 
-    always @(negedge powered) begin
-        hdr_on = 1'bx;
-        run    = 1'bx;
-        latch  = 8'hxx;
-        for (index = 0; index < WORDS; index = index + 1)
-            words[index] = 8'hxx;
+    task lose_state;
+        begin
+            hdr_on = 1'bx;
+            run    = 1'bx;
+            latch  = 8'hxx;
+            for (index = 0; index < WORDS; index = index + 1)
+                words[index] = 8'hxx;
+        end
+    endtask
+
+    always @(negedge powered)
+        lose_state;
+
+    // Below the operating range the array is kept only in power-down.
+    always @(lowered or pd_h) begin
+        if (lowered && pd_h !== 1'b1)
+            lose_state;
     end
 
     // ------------------------------------------------------------------------

@@ -89,10 +89,10 @@ T {Modified Wilson current mirror} 900 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -200 0 0 {name=MPY W=0.42 L=3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 T {y reset while a is low, weak} 990 -164 0 0 0.18 0.18 {}
 C {lab_pin.sym} 940 -200 0 0 {name=l5 sig_type=std_logic lab=a}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 -200 0 1 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-T {mirror input diode} 1230 -164 0 1 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 -200 0 1 {name=MP1 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {mirror input diode, one unit finger} 1230 -164 0 1 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1480 -200 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-T {mirror output, 5x MP1} 1510 -164 0 0 0.18 0.18 {}
+T {mirror output, four fingers of MP1, drawn about it} 1510 -164 0 0 0.18 0.18 {}
 N 1280 -200 1340 -200 {}
 N 1340 -200 1460 -200 {}
 N 1340 -200 1340 -120 {}

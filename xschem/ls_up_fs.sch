@@ -123,11 +123,28 @@ T {Fail-safe} 1160 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 540 0 0 {name=MFS1 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 T {weak pull-up, on while a is low} 1420 548 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 640 0 0 {name=MFS2 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-T {in series with MFS1, 1.3 uA at most while a is low} 1290 676 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 800 0 0 {name=MFS3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {senses VDDL, on above its threshold} 1290 836 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 720 0 0 {name=MFS4 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pulls ab low while VDDL is absent} 1470 756 0 0 0.18 0.18 {}
+T {in series with MFS1} 1420 648 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 700 0 0 {name=MFS5 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {three on VDDL at the foot, for body effect} 1420 700 0 0 0.18 0.18 {}
+T {0.05 uA at most with VDDL up} 1420 718 0 0 0.18 0.18 {}
+T {6 um, the longest hvt the ss models take} 1420 736 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 760 0 0 {name=MFS6 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 820 0 0 {name=MFS7 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+N 1220 700 1220 820 {}
+N 1220 760 1240 760 {}
+N 1220 820 1240 820 {}
+N 1280 760 1300 760 {}
+N 1280 820 1300 820 {}
+N 1300 760 1300 820 {}
+N 1200 700 1240 700 {}
+C {lab_pin.sym} 1200 700 0 0 {name=l19 sig_type=std_logic lab=VDDL}
+N 1280 700 1300 700 {}
+N 1300 700 1300 640 {}
+N 1300 700 1300 760 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 920 0 0 {name=MFS3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {senses VDDL, on above its threshold} 1290 956 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 870 0 0 {name=MFS4 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pulls ab low while VDDL is absent} 1470 906 0 0 0.18 0.18 {}
 N 1240 540 1220 540 {}
 N 1220 540 1220 590 {}
 N 1220 590 1220 640 {}
@@ -141,29 +158,27 @@ N 1280 540 1300 540 {}
 N 1300 540 1300 460 {}
 N 1280 640 1300 640 {}
 N 1300 640 1300 540 {}
-N 1280 670 1280 720 {}
-N 1280 720 1280 770 {}
-N 1280 720 1420 720 {}
-N 1420 720 1420 720 {}
-C {lab_wire.sym} 1340 720 0 0 {name=l13 sig_type=std_logic lab=sense}
-N 1200 800 1240 800 {}
-C {lab_pin.sym} 1200 800 0 0 {name=l14 sig_type=std_logic lab=VDDL}
-N 1280 830 1280 900 {}
-N 1280 800 1300 800 {}
-N 1300 800 1300 900 {}
-N 1460 690 1460 620 {}
+N 1280 850 1280 890 {}
+N 1280 870 1420 870 {}
+C {lab_wire.sym} 1340 870 0 0 {name=l13 sig_type=std_logic lab=sense}
+N 1200 920 1240 920 {}
+C {lab_pin.sym} 1200 920 0 0 {name=l14 sig_type=std_logic lab=VDDL}
+N 1280 950 1280 1020 {}
+N 1280 920 1300 920 {}
+N 1300 920 1300 1020 {}
+N 1460 840 1460 620 {}
 C {lab_pin.sym} 1460 620 0 1 {name=l15 sig_type=std_logic lab=ab}
-N 1460 750 1460 900 {}
-N 1460 720 1480 720 {}
-N 1480 720 1480 900 {}
+N 1460 900 1460 1020 {}
+N 1460 870 1480 870 {}
+N 1480 870 1480 1020 {}
 N 1160 460 1280 460 {}
 N 1280 460 1300 460 {}
 C {lab_pin.sym} 1160 460 0 0 {name=l16 sig_type=std_logic lab=VDDH}
-N 1160 900 1280 900 {}
-N 1280 900 1300 900 {}
-N 1300 900 1460 900 {}
-N 1460 900 1480 900 {}
-C {lab_pin.sym} 1160 900 0 0 {name=l17 sig_type=std_logic lab=VSS}
+N 1160 1020 1280 1020 {}
+N 1280 1020 1300 1020 {}
+N 1300 1020 1460 1020 {}
+N 1460 1020 1480 1020 {}
+C {lab_pin.sym} 1160 1020 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {Balancing inverters} 1860 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 -200 0 0 {name=MPI1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 T {1.5x with MNI2 for the skew at 1.2 V} 1930 -164 0 0 0.18 0.18 {}
@@ -289,4 +304,4 @@ N 2320 320 2520 320 {}
 N 2520 320 2540 320 {}
 N 2540 320 2700 320 {}
 N 2700 320 2720 320 {}
-T {Without VDDL, MFS3 is off, sense rises through MFS1 and MFS2, and MFS4 forces OUT high (power-down).} 40 1000 0 0 0.25 0.25 {}
+T {Without VDDL, MFS3 is off, sense rises through MFS1, MFS2 and MFS5 to MFS7, and MFS4 forces OUT high (power-down).} 40 1120 0 0 0.25 0.25 {}

@@ -19,6 +19,11 @@ module dahram_tb;
     logic [7:0]  sampled [0:MAX_CYCLES - 1];
     int          cycles;
 
+    // VDDH lowered to level_mv from cycle lower until cycle restore, if given
+    int          level_mv = 1800;
+    int          lower    = -1;
+    int          restore  = -1;
+
     logic       clk;
     logic       pd;
     logic       we;
@@ -73,6 +78,9 @@ module dahram_tb;
             $fatal(1, "usage: +vectors=FILE +preload=FILE +cycles=N");
         if (cycles < 1 || cycles > MAX_CYCLES)
             $fatal(1, "cycles = %0d outside 1 to %0d", cycles, MAX_CYCLES);
+        void'($value$plusargs("level=%d", level_mv));
+        void'($value$plusargs("lower=%d", lower));
+        void'($value$plusargs("restore=%d", restore));
         $readmemh(vector_file, vectors, 0, cycles - 1);
         $readmemh(preload_file, preload);
         for (int index = 0; index < cycles; index++)
@@ -154,6 +162,10 @@ module dahram_tb;
             if (index > 0 && is_pd(index - 1))
                 check_clamp(index - 1);
             #(INPUT_DELAY - 1);
+            if (index == lower)
+                dut.vddh_mv = level_mv;
+            if (index == restore)
+                dut.vddh_mv = 1800;
             if (index > 0)
                 apply(index);
             #1;

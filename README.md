@@ -56,56 +56,66 @@ The dahram datasheet, in doc/, gives every row of the specification and
 of the project with its limit, worst figure, corner and source, with the
 plots of access time, shifter delay, the bitcell's butterfly, the sense
 amplifier's offset, power and the minimum VDDL. The table below gives the
-worst figure of each row from the clean clone CI run of commit dafbc54,
+worst figure of each row from the clean clone CI run of commit 462b566,
 which ran `signoff run` on both configurations and ended SIGNOFF PASS for
-each. The whole-macro benches simulate the extracted shifter bank and the
-schematic netlists of every other block. The model's plots and records come
-from the `make records` run of commit e22c9f6, whose figures at the five
-corners are the same as those of the CI run.
+each, with the three planted faults of CI caught. The whole-macro benches
+simulate the extracted shifter bank and the schematic netlists of every
+other block. The model's records and plots come from the `make records`
+runs of this release's circuits (datasheet, section 6).
 
-| Row                        | Limit           | Worst figure          | Corner, condition              | Source     | Status |
-|----------------------------|-----------------|-----------------------|--------------------------------|------------|--------|
-| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  | met    |
-| access_ns                  | at most 40 ns   | 13.53 ns              | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_rise_ns            | at most 15 ns   | 5.45 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_fall_ns            | at most 15 ns   | 4.59 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| shifter_skew_pct (stretch) | at most 20 %    | 9.13 %                | ff_hot, VDDL 1.2 V             | extracted  | met    |
-| bank_delay_ns              | at most 15 ns   | 5.46 ns               | ss_cold, VDDL 0.8 V            | extracted  | met    |
-| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  | met    |
-| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
-| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  | met    |
-| power_uw                   | at most 100 uW  | 75.0 uW               | tt                             | extracted  | met    |
-| low_vddl_errors (stretch)  | 0 bits          | 16 bits               | tt, VDDL 0.6 V, 1 MHz          | extracted  | open   |
-| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  | met    |
-| model_error_pct            | at most 15 %    | 6.30 %                | ss_cold, VDDL 1.8 V            | model      | met    |
-| sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        | met    |
-| sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        | met    |
-| sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     | met    |
-| sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     | met    |
-| sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     | met    |
-| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  | met    |
-| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  | met    |
-| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  | met    |
-| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  | met    |
-| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  | met    |
-| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  | met    |
-| shifter_mismatch_delay_ns  | at most 15 ns   | 5.91 ns               | ss_cold, 30 samples            | extracted  | met    |
-| model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted | met    |
-| min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      | met    |
-| array_fail_log10           | at most -9      | -21.1                 | fs_hot                         | model      | met    |
+| Row                        | Limit           | Worst figure          | Corner, condition              | Source     |
+|----------------------------|-----------------|-----------------------|--------------------------------|------------|
+| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
+| function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
+| access_ns                  | at most 40 ns   | 13.59 ns              | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_rise_ns            | at most 15 ns   | 5.50 ns               | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_fall_ns            | at most 15 ns   | 4.53 ns               | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_skew_pct (stretch) | at most 20 %    | 9.72 %                | ff_hot, VDDL 1.2 V             | extracted  |
+| bank_delay_ns              | at most 15 ns   | 5.51 ns               | ss_cold, VDDL 0.8 V            | extracted  |
+| read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  |
+| retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  |
+| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  |
+| power_uw                   | at most 100 uW  | 73.3 uW               | tt                             | extracted  |
+| low_vddl_errors (stretch)  | 0 bits          | 0 bits, under Sparse  | tt, VDDL 0.6 V, 1 MHz          | extracted  |
+| startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  |
+| model_error_pct            | at most 15 %    | 7.79 %                | fs_hot                         | model      |
+| sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        |
+| sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        |
+| sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     |
+| sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     |
+| sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     |
+| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
+| hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
+| wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  |
+| ret_errors                 | 0 bits          | 0 bits                | every corner, VRET 0.7 V       | extracted  |
+| hold_snm_mv                | at least 100 mV | 117.5 mV (3 sigma)    | sf_cold, 0 C, VRET 0.7 V       | schematic  |
+| pd_current_vret_ua         | at most 0.1 uA  | 0.089 uA              | ff_hot, VDDH and VDDL 0.7 V    | extracted  |
+| failsafe_active_ua         | at most 0.1 uA  | 0.059 uA              | ff_hot, VDDL 0.8 V             | schematic  |
+| sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  |
+| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  |
+| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  |
+| write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 5.97 ns               | ss_cold, 30 samples            | extracted  |
+| model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted |
+| min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      |
+| array_fail_log10           | at most -9      | -41.5                 | fs_hot                         | model      |
+| read_margin_sigma          | at least 6.85 sigma | 13.96 sigma       | fs_hot                         | model      |
 
-The model's access time agrees with the short whole-macro reads within
-6.3 % at every corner and VDDL (the model records, section 1). The planted
-fault of the model bench runs at a release only, because with signoff's
-share of cores for each fault it would add about 25 minutes to CI. Two
-items stay open in signoff/pending with their figures:
-- low_vddl_errors, a stretch row. Words 0 and 3 were written right at VDDL
-  0.6 V and then flipped in one simulator step with their wordlines low
-  (design failures, sections 13 and 14).
-- CI time, 96.8 minutes against its limit of 60 with the locked rows
-  (design review, section 2.4).
+The retention at VRET with VDDL switched off was run once outside CI, at
+ss_cold, and kept every cell (datasheet, section 10.3).
+
+That CI run took 151.4 minutes on this session's machine. The whole-macro
+decks now bypass devices whose terminals have not moved, and the
+retention bench reads five words after its first power-down in place of
+16; the clean clone CI run of commit 18878ab, with those changes, ended
+SIGNOFF PASS after 129.5 minutes on a machine of the same kind, with every
+shared figure within 1 % of run G's (design review, section 2.9). CI's
+budget of 105 minutes and its limit of 120 are still met only on a faster
+machine, such as the one that ran commit dafbc54's CI in 96.8 minutes
+(design review, section 2.4). That is the open item ci_time. The
+planted fault of the model bench runs at a release only, because with
+signoff's share of cores for each fault it would add about 25 minutes to
+CI.
 
 ## 4 Use
 
@@ -113,7 +123,7 @@ The commands below build and check the macro.
 
 | Command          | What it does                                                                 |
 |------------------|------------------------------------------------------------------------------|
-| `make`           | netlists every leaf cell, synthesises the sequencer, draws the shifter bank and runs one typical march (the checkerboard, pattern 1, at VDDL 0.8 V) |
+| `make`           | netlists every leaf cell, synthesises the sequencer, draws the shifter bank, then runs a short demonstration of the whole macro at tt (section 4.1) |
 | `make layout`    | draws the shifter bank with `layout/ls_bank.tcl` into build/layout          |
 | `make check`     | the project's tests, then `signoff run` on signoff/ls_bank.toml and signoff/dahram.toml side by side, as CI runs it |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI, into doc/crossings_table.rst |
@@ -122,8 +132,21 @@ The commands below build and check the macro.
 | `make datasheet` | after `make records`, power against VDDL and the datasheet's other plots, outside CI |
 | `python3 -m dahram.seqbench` | the sequencer's self-checking bench and reset test in Icarus |
 
-`.ci/run` installs what CI needs and calls `make check`. `make check` runs all
-17 march runs of the sign-off, where `make` runs one.
+`.ci/run` installs what CI needs and calls `make check`, which runs all 17
+march runs of the sign-off and every other row.
+
+### 4.1 Demonstration
+
+`make` ends with `python3 -m dahram.demo`, which runs the bench
+benches/demo.sp through `signoff sim demo/demo.toml demo --corner tt`: a wake,
+then four words, one in each quarter of the array, written and read back
+in another order, at VDDL 0.8 V and 10 MHz, on
+transistors with the extracted shifter bank. While ngspice runs, it prints
+the cycle it has reached. At the end it prints each read beside the word
+written, and it exits 0 only when the row demo_errors is met and every read
+in the waveform table is right. The march, with every word of the array,
+stays in `make check`. The demonstration leaves the array unloaded,
+because every word it reads is written first.
 
 ## 5 Tools
 
@@ -162,9 +185,16 @@ behaviour.
 | read, WE low                       | the addressed word        | 1       | kept                                  |
 | write, WE high                     | held from the last read   | 1       | DIN written                           |
 | VDDL not at 1                      | unknown                   | unknown | kept, PD read as high                 |
+| vddh_mv from 700 to 1619, PD high  | 0                         | 0       | kept                                  |
+| vddh_mv from 700 to 1619, PD low   | unknown                   | unknown | lost                                  |
+| vddh_mv below 700                  | unknown                   | unknown | lost                                  |
 | VDDH not at 1 or VSS not at 0      | unknown                   | unknown | lost                                  |
 
 The supply pins must be tied to supply1 (VDDL, VDDH) and supply0 (VSS) nets.
+The level of VDDH is the model's integer variable `vddh_mv`, 1800 from the
+start, which a testbench sets through its hierarchical name to model the
+retention at VRET (700 mV). A level below 1620 counts as lowered, and the
+array is then kept only while PD is read as high.
 PD must be high once before the first access, as on the chip, because the
 sequencer's flops start unknown. An unknown CLK, WE or address makes the read
 data unknown, and also the written word (every word, for an unknown address).
