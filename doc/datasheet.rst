@@ -103,7 +103,7 @@ The supplies may come up in either order. With VDDL absent the PD shifter
 reads power-down, so the sequencer holds the header off and READY low. Its
 fail-safe senses VDDL through a stack whose foot is gated by VDDL itself,
 so while the macro is active it draws at most 0.059 uA from VDDH (ff_hot,
-VDDL 0.8 V, failsafe bench, run G of section 5.1), and once VDDL is lost PD_H rises within
+VDDL 0.8 V, failsafe bench, run J of section 5.1), and once VDDL is lost PD_H rises within
 22 to 111 ns of VDDL falling through half its level.
 
 4 Operation
@@ -162,11 +162,11 @@ of the sign-off runs at VDDL 0.8 V.
      - 10 MHz
      - 50 % duty cycle
    * - access time, CLK at VDDL/2 to DOUT at VDDL/2
-     - 13.53 ns
-     - ss_cold, VDDL 0.8 V, worst read whose data changes
+     - 13.59 ns
+     - ss_cold, VDDL 0.8 V, worst read whose data changes (run J)
    * - access time
-     - 4.92 ns
-     - tt, VDDL 1.8 V
+     - 4.90 ns
+     - tt, VDDL 1.8 V, the row pass (run J)
    * - READY before the second rising edge after release
      - 41.2 ns to 48.3 ns
      - every corner and crossing, VDDL 0.8 V and 1.8 V
@@ -183,15 +183,18 @@ of the sign-off runs at VDDL 0.8 V.
 The table below gives every row of the specification and every row of the
 project's own with its limit, its worst figure over the five corners (tt,
 ss_cold, ff_hot, sf_cold, fs_hot), and its source. Every figure comes from
-run G, the clean clone CI run of commit 462b566, which ran ``signoff run``
+run J, the clean clone CI run of commit 81caf1b, which ran ``signoff run``
 on the macro's and the drawn bank's configurations and ended SIGNOFF PASS
-for both, with every planted fault of CI caught. Run H, the clean clone CI
-run of commit 18878ab, whose whole-macro decks bypass devices whose
-terminals have not moved and whose retention bench reads five words after
-its first power-down in place of 16, on the same circuits, also ended
-SIGNOFF PASS for both, with every figure of the table the same at the
-precision given here except model_error_pct, 7.68 % in place of 7.79 %
-(design review, section 2.9).
+for both, with every planted fault of CI caught, except ret_errors, which
+comes from run M, ``make modes`` on the same commit (section 10.3). Every
+whole-macro run of run J checked the 256 cells against their preload
+before its first access. Runs G and H, clean clone CI runs of the
+retention work before it landed, gave the same figures at the precision
+given here, except power_uw (73.3 uW from 32 random accesses, in place
+of 16 now), model_error_pct (7.79 % and 7.68 %, with the three separate
+whole-macro reads of that time) and shifter_mismatch_delay_ns (5.97 ns,
+with the shifter bench's step held to 20 ps, design review, section
+2.11).
 
 Runs A to F are earlier runs that other sections name. Run A is the clean
 clone CI run of commit dafbc54. Run B is the ``make records`` run of commit
@@ -201,8 +204,11 @@ benches at VDDL 0.8, 1.2 and 1.8 V that ``make datasheet`` makes, run on
 the circuits of commit 05a1c8d, which are those of commit dafbc54. Run D is
 the pair of model bench runs at tt and ss_cold of the rebuilt model
 (section 6). Run E is the set of ``signoff sim`` runs made while this
-release's circuits were changed (design review, section 2.7). Run F is the
-set of runs of ``make records`` on this release's circuits (section 6).
+retention work's circuits were changed (design review, section 2.7). Run F
+is the set of runs of ``make records`` on those circuits (section 6). The
+commits of runs D to H other than dafbc54, e22c9f6 and 05a1c8d were made on
+the branch of the retention work, which landed as a whole in commit
+81caf1b.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +266,8 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - extracted
    * - power_uw
      - at most 100 uW
-     - 73.3 uW
-     - tt, VDDL 0.8 V
+     - 68.5 uW
+     - tt, VDDL 0.8 V, 16 random accesses
      - extracted
    * - low_vddl_errors (stretch)
      - 0 bits
@@ -275,7 +281,7 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - extracted
    * - model_error_pct
      - at most 15 %
-     - 7.79 %
+     - 8.15 %
      - fs_hot
      - model against extracted
    * - sequencer_bench_failures
@@ -303,15 +309,20 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - 33.976 ns
      - slow corner, 5 % derate
      - routed
-   * - address_errors (project)
-     - 0 bits
-     - 0 bits
-     - every corner, VDDL 0.8 V
-     - extracted
    * - hold_errors (project)
      - 0 bits
      - 0 bits
      - every corner, VDDL 0.8 V
+     - extracted
+   * - hold_errors_row_pass (project)
+     - 0 bits
+     - 0 bits
+     - tt, VDDL 0.8 V and 1.8 V
+     - extracted
+   * - power_bound_uw (project)
+     - at most 100 uW
+     - 86.9 uW
+     - tt, VDDL 0.8 V
      - extracted
    * - wake_errors (project)
      - 0 bits
@@ -340,7 +351,7 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - schematic
    * - shifter_mismatch_delay_ns (project)
      - at most 15 ns
-     - 5.97 ns
+     - 5.98 ns
      - ss_cold, VDDL 0.8 V, 30 samples
      - extracted
    * - model_read_errors (project)
@@ -368,7 +379,7 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - 117.5 mV, mean less three sigma
      - sf_cold, 0 C, VRET 0.7 V, 30 samples
      - schematic
-   * - ret_errors (project)
+   * - ret_errors (modes, run M)
      - 0 bits
      - 0 bits
      - every corner, VRET 0.7 V
@@ -385,7 +396,7 @@ set of runs of ``make records`` on this release's circuits (section 6).
      - schematic
 
 The drawn bank's own configuration holds bank_delay_ns at most 15 ns, met
-at 5.51 ns (ss_cold, VDDL 0.8 V, extracted, run G), with no DRC error and
+at 5.51 ns (ss_cold, VDDL 0.8 V, extracted, run J), with no DRC error and
 an LVS match.
 
 5.2 Mismatch
@@ -558,7 +569,7 @@ bench at tt and ss_cold at commit f5b39ba and at ff_hot, sf_cold and fs_hot
 at commit 266d103, and its blocks over VDDH and temperature at tt at
 commit f5b39ba. The model records and the access and minimum-VDDL plots
 were written from run F by model/records.py. The figures of section 5 for
-the model's rows come from run G, at the worst of the five corners.
+the model's rows come from run J, at the worst of the five corners.
 
 7 Level shifters
 ================
@@ -706,6 +717,12 @@ current that flows from VDDL.
      - 0.239 uA
      - 0.113 uA
 
+Run C took 32 random accesses. The power bench of CI now takes 16, whose
+average at VDDL 0.8 V is 68.5 uW with a standard error of 8.3 %, so the
+bound of three standard errors, 86.9 uW, stays under the limit of 100 uW
+(run J, project row power_bound_uw). Writes draw about 90 uW and reads
+about 50 uW, so the average follows the share of writes.
+
 10 Retention at VRET
 ====================
 
@@ -721,8 +738,8 @@ as after any power-down (section 4.2).
 10.1 Sequence
 -------------
 
-The table below gives the sequence as the retention bench runs it at every
-corner, in cycles of 100 ns. The ramps take 0.5 us, 1.84 V/us from 1.62 V
+The table below gives the sequence as the retention bench at VRET of
+``make modes`` runs it at every corner, in cycles of 100 ns. The ramps take 0.5 us, 1.84 V/us from 1.62 V
 and 2.56 V/us from 1.98 V, and slower ramps were not simulated. CLK keeps
 toggling and the other inputs are held throughout.
 
@@ -821,16 +838,17 @@ gates and the header driver hold power-down at 0.7 V (section 10.3).
 ------------
 
 The table below gives the rows of the retention at VRET. The whole-macro
-figures come from the retention bench, which in one run per corner first
-wakes the macro from a collapsed periphery and reads one word in each
-quarter of the rows (wake_errors), then holds 2 us of power-down at the corner's VDDH and reads
-five words, at least one in each quarter of the rows, from the third edge
-after release (retention_errors; run G read one word in every row there,
-and run H the five), and then
-runs the sequence of section 10.1 on two words written to the complement of
-their preload. ret_errors counts the 256 storage nodes at the end that
-differ from what was written, and the bits wrong in the two reads from the
-third edge after release.
+figures come from the retention bench at VRET (benches/retention_vret.sp,
+modes/modes.toml), which ``make modes`` runs outside CI. In one run per
+corner it first wakes the macro from a collapsed periphery and reads one
+word in each quarter of the rows, then holds 2 us of power-down at the
+corner's VDDH and reads five words, at least one in each quarter of the
+rows, from the third edge after release, and then runs the sequence of
+section 10.1 on two words written to the complement of their preload.
+ret_errors counts the 256 storage nodes at the end that differ from what
+was written, and the bits wrong in the two reads from the third edge
+after release. The first two parts are the retention bench of CI, which
+gives wake_errors and retention_errors and checks every cell at its end.
 
 .. list-table::
    :header-rows: 1
@@ -847,35 +865,41 @@ third edge after release.
      - 117.5 mV, mean less three sigma
      - sf_cold, 0 C, 30 samples
      - schematic
-     - G
-   * - ret_errors (project)
+     - J
+   * - ret_errors (modes)
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - G
+     - M
+   * - ret_wake_errors and ret_power_down_errors (modes)
+     - 0 bits
+     - 0 bits
+     - every corner
+     - extracted
+     - M
    * - wake_errors (project)
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - G
+     - J
    * - retention_errors
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - G
+     - J
    * - pd_current_vret_ua (project)
      - at most 0.1 uA
      - 0.089 uA
      - ff_hot, VDDL 0.7 V
      - extracted
-     - G
+     - J
 
-Every figure of the table comes from run G (section 5.1), the clean clone
-CI run of commit 462b566, at all five corners. READY rose 41.3 ns (ss_cold)
-to 46.4 ns (ff_hot) before the second rising edge after each release, both
+Run J is the clean clone CI run of section 5.1, and run M the ``make
+modes`` run of the same commit. In run M READY rose 41.3 ns (ss_cold) to
+46.4 ns (ff_hot) before the second rising edge after each release, both
 after the power-down at the corner's VDDH and after the retention at VRET.
 
 The retention with VDDL switched off was run once, outside CI, at ss_cold
@@ -886,10 +910,10 @@ and ret_errors were 0 bits, and READY rose 41.3 ns before the second
 rising edge after each release, as with VDDL at VRET.
 
 The power-down current at VRET comes from the power-down current bench at
-VDDH and VDDL 0.7 V, ff_hot, with every input toggling (run G, and run R5
+VDDH and VDDL 0.7 V, ff_hot, with every input toggling (run J, and run R5
 before it). Of its
 0.089 uA, 0.080 uA flows from VDDL, which feeds only the shifters' input
-stages and the down-shifters, and 0.009 uA from VDDH. It is not taken from
+stages and the down-shifters, and the rest from VDDH. It is not taken from
 the retention bench, because there VDDH still took back current from the
 macro 0.5 us after the ramp down (0.55 uA averaged over the last 1.5 us of
 the hold at ff_hot, 0.53 uA at ss_cold, runs of commit fa1f3a3).
@@ -909,7 +933,11 @@ it is lost at once, with the sequencer and DOUT unknown.
 The runs below were made with ``signoff sim`` on the commits named. R1 to
 R6 came before the wake of the retention bench was cut to four reads, and
 R7 after it. All seven came before the reads after the first power-down
-were cut from one word in every row to five words (commit 18878ab).
+were cut from one word in every row to five words (commit 18878ab). R4,
+R6 and R7 ran the retention bench of that time, which held the retention
+at VRET that the retention bench at VRET of modes/modes.toml runs now. The
+commits named here, other than that of run M, were made on the branch of
+the retention work, which landed as a whole in commit 81caf1b.
 
 .. list-table::
    :header-rows: 1
@@ -947,6 +975,10 @@ were cut from one word in every row to five words (commit 18878ab).
      - ``signoff sim signoff/dahram.toml retention --corner ss_cold --at vddl_off=1``
      - 462b566
      - ss_cold, VDDL switched off
+   * - M
+     - ``make modes``, which runs ``signoff sim modes/modes.toml retention_vret -j 5``
+     - 81caf1b
+     - all five
 
 11 Layout
 =========
@@ -966,4 +998,7 @@ so the ratio of 4 is set by count.
 
 The items below are open in signoff/pending.
 
+- CI takes 79.0 minutes on a clean clone (run J), against its budget of
+  60 minutes.
+- The whole-macro retention at VRET runs in ``make modes``, outside CI.
 - The model bench's planted fault runs at a release only.

@@ -77,8 +77,9 @@ signoff/pending.
        settle in RUN, and READY follows VDDL up.
      - The PD shifter is fail-safe and reads power-down through a weak VDDH
        device when VDDL is absent.
-     - startup holds VDDL at 0 for 20 us with the sequencer flops started in
-       RUN, and counts every cycle in which hdr_on is high or iso is low.
+     - startup holds VDDL at 0 for 4.5 us with the sequencer flops started
+       in RUN, VDDH cut and ramped again in that time, and counts every
+       cycle in which hdr_on is high or iso is low.
    * - R8
      - medium
      - SAE fired in write cycles, so the output latch took the write split and
@@ -111,12 +112,12 @@ signoff/pending.
      - high
      - CI took 98 of its 120 minutes (683 CPU-minutes of benches) before
        the drawn bank, the mismatch benches and the faults were added.
-     - The start-up bench is 99.5 cycles long instead of 285, ``make`` runs
-       one typical march, and the bank's sign-off runs beside the macro's.
-       Five trials of faster simulator settings flipped bitcells (design
-       failures, sections 9 and 14), so every bench keeps Gear, KLU and
-       reltol 3e-4. The limit of 60 minutes is out of reach with the
-       locked rows (section 2.4) and is not met.
+     - The start-up bench is 83.5 cycles long instead of 285, ``make``
+       runs a short demonstration, and the bank's sign-off runs beside the
+       macro's. Five trials of faster simulator settings flipped bitcells
+       (design failures, sections 9 and 14), so every bench keeps Gear,
+       KLU and reltol 3e-4. The limit of 60 minutes is out of reach with
+       the locked rows (sections 2.4 and 2.10) and is not met.
      - The run-time tables and the analysis in section 2 and the
        ``ci_time`` row of the open items.
    * - R12
@@ -274,7 +275,8 @@ signoff/pending.
 2.1 Benches of the CI run
 -------------------------
 
-The table below gives the processor time of ngspice's analysis in each
+Section 2.10 gives the run-time table of this release's clean clone CI
+run. The table below gives the processor time of ngspice's analysis in each
 run of the clean clone CI run of commit dafbc54, as ``rusage time``
 printed it in the run logs (the first settings, the extracted shifter bank
 in every whole-macro bench). Parsing and model set-up, about 13 s a
@@ -1092,6 +1094,23 @@ through the operating point, and the transient takes the same iterations
 and timepoints within 3 %. Both nodes of each cell are switched, as
 ``.ic`` set both, so the start does not lean on the cell's own inverters.
 
+Every run that starts from the preload writes the storage nodes of the
+256 cells at a quarter cycle into the cycle of its first access, after
+that cycle's inputs change and before the rising edge that takes the
+access (benches/preload.ctl, with the check time written into each
+stimulus file), and the bench's check fails the run if a cell is not
+above 75 % of VDDH on the side of its preload and below 25 % on the
+other. The start-up bench, which cuts VDDH, is checked at cycle 3.25,
+before the first cut. A run of power-down current, which makes no access,
+is checked at its end. tests/test_preload.py copies the march deck and
+its stimulus, cuts the run at 2.5 cycles, swaps the two switches of cell
+r5c3 so that it starts inverted, and runs the copy with ``signoff sim``;
+the run failed with "1 cells off their preload before the first access"
+in 58 s, and the same copy without the swap passed the check. In the
+clean clone CI run of commit 81caf1b every one of the 27 whole-macro
+runs of the march, retention, start-up, power, low-VDDL and power-down
+current benches and the model bench's five reads passed it.
+
 2.9 Bypass and the retention bench's reads
 ------------------------------------------
 
@@ -1253,7 +1272,137 @@ figures.
 2.10 The run-time table of this release
 ---------------------------------------
 
-RUNTIME_PLACEHOLDER
+The clean clone CI run of commit 81caf1b (run J of the datasheet) ran
+``.ci/run`` in a fresh clone with a copy of the shared folder beside it
+and without write bits, an empty HOME, CI=true and nothing else on the
+machine. It exited 0 after 4,737 s (79.0 minutes), with SIGNOFF PASS for
+both configurations: the spec check met all 32 rows in 4,312 s, and the
+three planted faults of CI were caught in 356 s. Before ``signoff run``,
+the build and 184 tests took about 5 minutes, the test of the inverted
+preload among them. The machine's yardstick, the march at tt, pattern 1,
+took 1,686 s of analysis with eight runs sharing the cores (18,952
+accepted and 7,594 rejected timepoints, 114,609 Newton iterations),
+against 2,409 to 2,475 s for the first march runs of the clean clone CI
+run of commit 18878ab (section 2.9).
+
+The table below gives each bench's processor time and the operating point
+of its runs, the total analysis time less the transient's, from the run
+logs of run J (``scripts/run_times.py`` on the run's spec folder, which
+leaves out seqbench and seqflow, since they run no ngspice). The model
+bench's operating points are those of its whole-macro read, the only one
+of its decks that prints the transient's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 24 18 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Slowest run, CPU minutes
+     - Operating point, s
+     - Largest operating point, s
+   * - march
+     - 12
+     - 332.7
+     - 32.3 (sf_cold_pattern_2_vddl_0.8)
+     - 6.0
+     - 8.8
+   * - model
+     - 5
+     - 77.0
+     - 16.6 (ss_cold)
+     - 6.6
+     - 7.7
+   * - retention
+     - 5
+     - 54.4
+     - 12.1 (sf_cold)
+     - 5.0
+     - 5.5
+   * - shifter
+     - 40
+     - 24.3
+     - 1.2 (sf_cold_vddl_1.2)
+     - not printed
+     - not printed
+   * - startup
+     - 5
+     - 21.6
+     - 4.9 (fs_hot)
+     - 5.4
+     - 6.6
+   * - lowv
+     - 1
+     - 17.9
+     - 17.9 (tt_tclk_1e-06_vddl_0.6)
+     - 17.5
+     - 17.5
+   * - pdcurrent
+     - 3
+     - 13.8
+     - 5.4 (ff_hot_vddl_1.8)
+     - 6.1
+     - 8.9
+   * - power
+     - 1
+     - 8.7
+     - 8.7 (tt)
+     - 4.4
+     - 4.4
+   * - column
+     - 150
+     - 5.0
+     - 0.0 (fs_hot_sample_13)
+     - not printed
+     - not printed
+   * - snm
+     - 300
+     - 3.9
+     - 0.0 (ff_hot_temp_70_vdd_1.62_sample_27)
+     - not printed
+     - not printed
+   * - writemargin
+     - 150
+     - 1.2
+     - 0.0 (sf_cold_sample_25)
+     - not printed
+     - not printed
+   * - failsafe
+     - 5
+     - 0.7
+     - 0.1 (tt_vddl_0.8)
+     - not printed
+     - not printed
+   * - saoffset
+     - 150
+     - 0.6
+     - 0.0 (tt_sample_6)
+     - not printed
+     - not printed
+
+The runs took 561.9 CPU-minutes of analysis in all.
+
+The operating point of the whole-macro runs took 4 to 18 s. Before the
+switches replaced the 512 ``.ic`` nodes of the preload, it took 289 s at
+tt, 382 s at ss_cold, 356 s at ff_hot, 389 s at sf_cold and 378 s at
+fs_hot on copies of the march deck of commit f41b7d7, measured outside
+the project with one ngspice process each, which ran about 190 Newton
+iterations of 1.5 to 2 s each. The other whole-macro benches of that
+commit carried the same 512 ``.ic`` nodes, but their operating points
+were not timed one by one. The low-VDDL run's 17.5 s is that of the
+Sparse solver it chooses.
+
+The march's ten checkerboard runs took 27.6 to 32.3 minutes each and its
+two row passes about 18 minutes. signoff gave the eight cores first to
+eight checkerboard runs, so the last two (fs_hot) started about 30
+minutes into the run and ended at 62 minutes, and the model bench, whose
+five runs came last, ended at 70. Two rounds of checkerboard runs take
+about 60 minutes by themselves, so with the build, the tests and the
+planted faults CI can't come under about 70 minutes on this machine,
+whatever the other benches cost, and ci_time stays open at 79.0 minutes.
+The next lever is the pins switched with the falling CLK edge (section
+2.11), 5 to 8 % of each march run.
 
 2.11 Trials of this release
 ---------------------------
@@ -1432,7 +1581,24 @@ project row. At tt, 32 accesses gave power_uw 73.35 uW with a standard
 error of 5.2 % (825 s of analysis), and 16 accesses 68.53 uW with 8.3 %,
 a bound of 86.9 uW (392 s).
 
-STARTUP_PLACEHOLDER
+The start-up bench holds the bench clock at 0 while a supply is absent
+and while only time passes (benches/startup_clock.spice), so that it runs
+from each release to the read after it. A held cycle takes about 10
+timepoints, against 32 to 53 with the clock running. The sequencer's flops
+still start in RUN, but the periphery starts collapsed, as the header
+has had no time to charge it, which cut the operating point from 1,808
+Newton iterations to 170 at tt. The write now takes the second rising
+edge after each release, the first that accepts an access. VDDH is first
+cut at cycle 5 in place of 10, and PD is high with both supplies up for 2
+cycles before each release in place of 5. The ramps of 0.5 us, the 0.5 us
+at 0 V after each cut and the 2.5 us with VDDL absent after VDDH returns
+are kept, so the run is 83.5 cycles long in place of 99.5. At tt it took
+157 s of analysis against 329 s for the bench before the change, run side
+by side (14,647 Newton iterations against 30,409, and 2,730 timepoints
+against 6,081). At the five corners startup_errors was 0 and the runs
+took 135 to 157 s. A largest step of 25 or 50 ns in place of 10 ns more
+than doubled the processor time and left 48 and 150 cells off their
+preload, so it was not kept.
 
 3 Split against offset
 ======================

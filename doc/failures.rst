@@ -574,3 +574,48 @@ Fix
   2.9). The clean clone CI run of commit 18878ab on this session's machine
   ended SIGNOFF PASS after 129.5 minutes, with 958 CPU-minutes of
   analysis against 1,146, so CI's time stays open on machines this slow.
+
+28 CI past its limit a third time
+=================================
+
+Seen
+  Three clean clone CI runs of the retention work were stopped at 120
+  minutes on a machine about 1.6 times slower than this one, so none of it
+  landed.
+
+Cause
+  The budget of 105 minutes was set from one machine's clean clone run.
+  Twelve march runs of 66.5 cycles each take about 40 minutes with eight
+  runs sharing the cores, so they need two rounds of the eight cores
+  whatever else is cut, and the retention at VRET, the longer start-up
+  bench and the shifter bench's 20 ps step filled the rest.
+
+Fix
+  The lock now holds the row pass at tt at both ends of the VDDL range in
+  place of the checkerboard at VDDL 1.8 V, which leaves 12 march runs. The
+  retention at VRET moved to ``make modes``, the start-up bench holds its
+  clock while only time passes, the power bench takes 16 accesses and the
+  shifter bench caps its step at 50 ps below VDDL 1 V (design review,
+  section 2.11). The clean clone CI run of commit 81caf1b ended SIGNOFF
+  PASS for both configurations after 79.0 minutes on this session's
+  machine, inside the hard limit but not the budget of 60 minutes, which
+  the two rounds of checkerboard runs alone nearly fill (design review,
+  section 2.10).
+
+29 Fail-safe delay taken at the first picosecond
+================================================
+
+Seen
+  The start-up bench printed failsafe_ns of -2,449.9 ns at tt, a fail-safe
+  output that settled long before VDDH ramped.
+
+Cause
+  The measure took the first time PD_H crossed 90 % of VDDH, which it does
+  in the first picoseconds of the run, when VDDH is already up with VDDL
+  absent, and not the crossing after VDDH is cut and ramped again.
+
+Fix
+  The measure starts at the ramp of VDDH from 0 V, and gives 0.020 to
+  0.034 ns at the five corners. No row holds failsafe_ns, so the error hid
+  no failure; startup_errors counts hdr_on, iso and READY through the whole
+  run as before.

@@ -29,16 +29,16 @@ def seconds(text, where):
     return sum(totals), operating
 
 
-def bench_runs(spec):
+def bench_runs(spec, skip=()):
     """Each run folder of each bench under a sign-off's spec folder."""
-    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir() and path.name not in skip):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             yield bench.name, run
 
 
-def collect(spec):
+def collect(spec, skip=()):
     table = defaultdict(lambda: {"runs": 0, "seconds": 0.0, "slowest": 0.0, "operating": [], "slowest_run": ""})
-    for bench, run in bench_runs(spec):
+    for bench, run in bench_runs(spec, skip):
         logs = [path for path in sorted(run.glob("*.log"))
                 if path.name not in ("post.log", "command.log") and "analysis time" in path.read_text(errors="replace")]
         if not logs:
@@ -78,9 +78,11 @@ def rst(table):
 def main():
     parser = argparse.ArgumentParser(description="Processor time of every bench of a sign-off run")
     parser.add_argument("spec", help="the spec folder of a sign-off run, e.g. build/signoff/dahram/spec")
+    parser.add_argument("--skip", action="append", default=[],
+                        help="a bench that runs no ngspice, such as seqbench")
     arguments = parser.parse_args()
     try:
-        print(rst(collect(arguments.spec)), end="")
+        print(rst(collect(arguments.spec, arguments.skip)), end="")
     except (LogError, OSError) as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1

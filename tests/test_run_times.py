@@ -71,3 +71,11 @@ def test_garbled_counts_fail():
 def test_empty_spec_fails(tmp_path):
     with pytest.raises(run_times.LogError):
         run_times.collect(tmp_path)
+
+
+def test_skipped_bench_is_left_out(tmp_path):
+    write(tmp_path, "march", "tt")
+    (tmp_path / "seqbench" / "tt").mkdir(parents=True)
+    with pytest.raises(run_times.LogError):
+        run_times.collect(tmp_path)
+    assert list(run_times.collect(tmp_path, skip=("seqbench",))) == ["march"]

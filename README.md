@@ -56,12 +56,14 @@ The dahram datasheet, in doc/, gives every row of the specification and
 of the project with its limit, worst figure, corner and source, with the
 plots of access time, shifter delay, the bitcell's butterfly, the sense
 amplifier's offset, power and the minimum VDDL. The table below gives the
-worst figure of each row from the clean clone CI run of commit 462b566,
-which ran `signoff run` on both configurations and ended SIGNOFF PASS for
-each, with the three planted faults of CI caught. The whole-macro benches
-simulate the extracted shifter bank and the schematic netlists of every
-other block. The model's records and plots come from the `make records`
-runs of this release's circuits (datasheet, section 6).
+worst figure of each row from the clean clone CI run of commit 81caf1b (run
+J of the datasheet), which ran `signoff run` on both configurations and
+ended SIGNOFF PASS for each, with the three planted faults of CI caught.
+The whole-macro benches simulate the extracted shifter bank and the
+schematic netlists of every other block. The rows of the retention at VRET
+marked (modes) come from `make modes` on the same commit (run M), outside
+CI. The model's records and plots come from the `make records` runs of the
+retention work's circuits (datasheet, section 6).
 
 | Row                        | Limit           | Worst figure          | Corner, condition              | Source     |
 |----------------------------|-----------------|-----------------------|--------------------------------|------------|
@@ -75,19 +77,20 @@ runs of this release's circuits (datasheet, section 6).
 | read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  |
 | retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  |
 | pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  |
-| power_uw                   | at most 100 uW  | 73.3 uW               | tt                             | extracted  |
+| power_uw                   | at most 100 uW  | 68.5 uW               | tt, 16 random accesses         | extracted  |
 | low_vddl_errors (stretch)  | 0 bits          | 0 bits, under Sparse  | tt, VDDL 0.6 V, 1 MHz          | extracted  |
 | startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  |
-| model_error_pct            | at most 15 %    | 7.79 %                | fs_hot                         | model      |
+| model_error_pct            | at most 15 %    | 8.15 %                | fs_hot                         | model      |
 | sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        |
 | sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        |
 | sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     |
 | sequencer_setup_slack_ns   | at least 0 ns   | 1.244 ns              | slow corner, 5 % derate        | routed     |
 | sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     |
-| address_errors             | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
 | hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
+| hold_errors_row_pass       | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
+| power_bound_uw             | at most 100 uW  | 86.9 uW               | tt                             | extracted  |
 | wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  |
-| ret_errors                 | 0 bits          | 0 bits                | every corner, VRET 0.7 V       | extracted  |
+| ret_errors (modes)         | 0 bits          | 0 bits                | every corner, VRET 0.7 V       | extracted  |
 | hold_snm_mv                | at least 100 mV | 117.5 mV (3 sigma)    | sf_cold, 0 C, VRET 0.7 V       | schematic  |
 | pd_current_vret_ua         | at most 0.1 uA  | 0.089 uA              | ff_hot, VDDH and VDDL 0.7 V    | extracted  |
 | failsafe_active_ua         | at most 0.1 uA  | 0.059 uA              | ff_hot, VDDL 0.8 V             | schematic  |
@@ -95,27 +98,23 @@ runs of this release's circuits (datasheet, section 6).
 | read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  |
 | split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  |
 | write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  |
-| shifter_mismatch_delay_ns  | at most 15 ns   | 5.97 ns               | ss_cold, 30 samples            | extracted  |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 5.98 ns               | ss_cold, 30 samples            | extracted  |
 | model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted |
 | min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      |
 | array_fail_log10           | at most -9      | -41.5                 | fs_hot                         | model      |
 | read_margin_sigma          | at least 6.85 sigma | 13.96 sigma       | fs_hot                         | model      |
 
-The retention at VRET with VDDL switched off was run once outside CI, at
-ss_cold, and kept every cell (datasheet, section 10.3).
+Every run that starts from a preloaded array checks all 256 cells against
+the preload before its first access, and fails if one is off it.
 
-That CI run took 151.4 minutes on this session's machine. The whole-macro
-decks now bypass devices whose terminals have not moved, and the
-retention bench reads five words after its first power-down in place of
-16; the clean clone CI run of commit 18878ab, with those changes, ended
-SIGNOFF PASS after 129.5 minutes on a machine of the same kind, with every
-shared figure within 1 % of run G's (design review, section 2.9). CI's
-budget of 105 minutes and its limit of 120 are still met only on a faster
-machine, such as the one that ran commit dafbc54's CI in 96.8 minutes
-(design review, section 2.4). That is the open item ci_time. The
-planted fault of the model bench runs at a release only, because with
-signoff's share of cores for each fault it would add about 25 minutes to
-CI.
+That CI run took 79.0 minutes (4,737 s) on this session's machine, whose
+march took 1,686 s of analysis at tt, pattern 1, with eight runs sharing
+the cores. That is within CI's hard limit of 120 minutes but not within
+its budget of 60, which stays the open item ci_time: the locked rows' 12
+march runs of about 28 minutes each need two rounds of the eight cores by
+themselves (design review, section 2.10). The planted fault of the model
+bench runs at a release only, because with signoff's share of cores for
+each fault it would add about 25 minutes to CI.
 
 ## 4 Use
 
@@ -127,12 +126,13 @@ The commands below build and check the macro.
 | `make layout`    | draws the shifter bank with `layout/ls_bank.tcl` into build/layout          |
 | `make check`     | the project's tests, then `signoff run` on signoff/ls_bank.toml and signoff/dahram.toml side by side, as CI runs it |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI, into doc/crossings_table.rst |
+| `make modes`     | the whole-macro retention at VRET at every corner (modes/modes.toml), outside CI |
 | `make flow`      | takes the sequencer through the stock OpenROAD flow into build/flow and prints its route violations and slacks |
 | `make records`   | the model bench at every corner and its blocks over VDDH and temperature, outside CI, into doc/records.rst and two plots |
 | `make datasheet` | after `make records`, power against VDDL and the datasheet's other plots, outside CI |
 | `python3 -m dahram.seqbench` | the sequencer's self-checking bench and reset test in Icarus |
 
-`.ci/run` installs what CI needs and calls `make check`, which runs all 17
+`.ci/run` installs what CI needs and calls `make check`, which runs the 12
 march runs of the sign-off and every other row.
 
 ### 4.1 Demonstration
