@@ -24,8 +24,17 @@ xd_din3 s_din3 din3 vbench 0 bench_driver
 xd_din2 s_din2 din2 vbench 0 bench_driver
 xd_din1 s_din1 din1 vbench 0 bench_driver
 xd_din0 s_din0 din0 vbench 0 bench_driver
+xd_wm7  s_wm7  wm7  vbench 0 bench_driver
+xd_wm6  s_wm6  wm6  vbench 0 bench_driver
+xd_wm5  s_wm5  wm5  vbench 0 bench_driver
+xd_wm4  s_wm4  wm4  vbench 0 bench_driver
+xd_wm3  s_wm3  wm3  vbench 0 bench_driver
+xd_wm2  s_wm2  wm2  vbench 0 bench_driver
+xd_wm1  s_wm1  wm1  vbench 0 bench_driver
+xd_wm0  s_wm0  wm0  vbench 0 bench_driver
 
 xdut vddl vddh 0 clk pd we a4 a3 a2 a1 a0 din7 din6 din5 din4 din3 din2 din1 din0
++ wm7 wm6 wm5 wm4 wm3 wm2 wm1 wm0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ready dahram
 
 xl_dout7 dout7 vbench 0 bench_load

@@ -40,24 +40,10 @@ rusage time trantime traniter tranpoints accept rejected
 source benches/preload.ctl
 wrdata retention_vret.dat clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 
-* storage nodes at the end, row by row
-let last = length(time) - 1
-let q = vector(256)
-let qb = vector(256)
-let cell = 0
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let q[cell] = v(xdut.xarray.xr{$row}c{$col}.q)[last]
-    let qb[cell] = v(xdut.xarray.xr{$row}c{$col}.qb)[last]
-    let cell = cell + 1
-  end
-end
-set nodes = $curplot
-setplot new
-let cell = vector(256)
-let q = {$nodes}.q
-let qb = {$nodes}.qb
-wrdata cells.dat q qb
+* storage nodes at the end
+let cells_index = length(time) - 1
+set cells_file = cells.dat
+source benches/cells.ctl
 .endc
 
 .end

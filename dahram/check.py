@@ -38,6 +38,23 @@ def read_errors(sequence, douts, period, supply, phase=None):
     return errors
 
 
+def mask_errors(sequence, douts, period, supply):
+    """Wrong DOUT bits in reads of words that a masked write has changed."""
+    masked = set()
+    errors = 0
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.is_write and cycle.mask != 0xFF:
+            masked.add(cycle.addr)
+        elif cycle.is_read and cycle.addr in masked:
+            value = word_at(douts, patterns.sample_time(index, period), supply)
+            errors += bit_errors(value, cycle.expect)
+    return errors
+
+
+def masked_writes(sequence):
+    return any(cycle.is_write and cycle.mask != 0xFF for cycle in sequence.cycles)
+
+
 def hold_errors(sequence, douts, period, supply):
     """DOUT bits that move between the rising edges around each write."""
     errors = 0
@@ -55,11 +72,12 @@ def hold_errors(sequence, douts, period, supply):
     return errors
 
 
-def access_times(sequence, clock, douts, period, supply):
+def access_times(sequence, clock, douts, period, supply, phase=None):
     """Clock edge to the last changing DOUT bit, for every read whose data changes."""
+    begin, end = sequence.phases[phase] if phase else (0, len(sequence))
     times = []
     for index, cycle in enumerate(sequence.cycles):
-        if not cycle.is_read:
+        if not cycle.is_read or not begin <= index < end:
             continue
         edge = patterns.rise_time(index, period)
         start = clock.crossing(supply / 2, edge - period / 4, edge + period / 4, rising=True)
@@ -204,7 +222,9 @@ def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None, ce
         result["bit_errors"] = errors
     elif bench == "power":
         result["errors"] = errors
-        first = next(index for index, cycle in enumerate(sequence.cycles) if cycle.is_read or cycle.is_write)
+        first = sequence.first_access()
+        if first is None:
+            raise CheckError("the power sequence has no access")
         averages = cycle_averages(waves(columns, ["supply_uw"])["supply_uw"], period, first, len(sequence))
         mean = sum(averages) / len(averages)
         sigma = (sum((value - mean) ** 2 for value in averages) / (len(averages) - 1)) ** 0.5
@@ -216,6 +236,8 @@ def figures(bench, sequence, columns, period, supply, pattern=None, vdd=None, ce
         result["errors"] = errors + startup_errors(sequence, found, period, supply, vdd)
     else:
         raise CheckError(f"no checks for bench {bench}")
+    if masked_writes(sequence):
+        result["mask_errors"] = mask_errors(sequence, douts, period, supply)
     return result
 
 

@@ -10,8 +10,11 @@ BITS = 8
 ROWS = 16
 COLUMNS = 16
 
-# inputs change this long after the falling CLK edge
-INPUT_DELAY = 2e-9
+# Inputs change with the falling CLK edge, so their shifters switch inside
+# the clock's own busy window. PD changes 2 ns later, because its release
+# with the edge would race the sequencer's falling-edge flop.
+INPUT_DELAY = 0.0
+PD_DELAY = 2e-9
 
 # DOUT is sampled this long before the next rising edge
 SAMPLE_MARGIN = 1e-9
@@ -26,6 +29,11 @@ RETENTION_SETTLE = 2
 RETENTION_RAMP = 5
 RETENTION_HOLD = 20
 RETENTION_RETURN = 1
+
+# masks of the retention bench's two writes before its power-down, each
+# written with the complement of its word; every mask bit but bits 0 and 4
+# both passes and blocks, and the two words read back are 0x55 and 0xAA
+RETENTION_MASKS = (0x5A, 0xB4)
 
 # words written before the retention at VRET, each to the complement of its preload
 RETENTION_WORDS = [10, 21]
@@ -66,6 +74,12 @@ MODEL_VDDL = (0.8, 1.2, 1.8)
 MODEL_RAMP = 1
 MODEL_SETTLE = 1
 
+# Masks of the row pass, in both nibbles: each mask bit is high in eight rows
+# and low in eight, over both values of the cell it guards, row 0 writes no
+# bit and row 14 every bit, and the sixteen words read back all differ
+ROW_PASS_MASKS = (0x00, 0x22, 0x44, 0x66, 0x88, 0xAA, 0xCC, 0xEE,
+                  0x33, 0x11, 0x77, 0x55, 0xBB, 0x99, 0xFF, 0xDD)
+
 # Writes draw about 90 uW and reads about 50 uW at tt, so the average of 16
 # accesses has a standard error near 8 %; the power bench bounds it by three
 POWER_SEED = 1
@@ -78,6 +92,7 @@ class Cycle:
     we: int = 0
     addr: int = 0
     din: int = 0
+    mask: int = 0xFF
     expect: int | None = None
 
     @property
@@ -108,10 +123,13 @@ class Sequence:
         """
         if self.preload_cycle is not None:
             return (self.preload_cycle + 0.25) * period
-        for index, cycle in enumerate(self.cycles):
-            if cycle.is_read or cycle.is_write:
-                return (index + 0.25) * period
-        return len(self.cycles) * period
+        first = self.first_access()
+        return len(self.cycles) * period if first is None else (first + 0.25) * period
+
+    def first_access(self):
+        """Index of the first read or write, or None."""
+        return next((index for index, cycle in enumerate(self.cycles)
+                     if cycle.is_read or cycle.is_write), None)
 
     def releases(self):
         """Cycles whose start releases PD."""
@@ -123,13 +141,17 @@ class Sequence:
         words = list(self.preload)
         for cycle in self.cycles:
             if cycle.is_write:
-                words[cycle.addr] = cycle.din
+                words[cycle.addr] = masked_write(words[cycle.addr], cycle.din, cycle.mask)
         return words
 
 
 # ----------------------------------------------------------------------------
 # Word map
 # ----------------------------------------------------------------------------
+
+def masked_write(stored, din, mask):
+    return (stored & ~mask & 0xFF) | (din & mask)
+
 
 def cell_of(word, bit):
     return word >> 1, 2 * bit + (word & 1)
@@ -157,8 +179,8 @@ def checkerboard(inverse=False):
 # Timing
 # ----------------------------------------------------------------------------
 
-def input_time(index, period):
-    return index * period + INPUT_DELAY
+def input_delay(pin):
+    return PD_DELAY if pin == "PD" else INPUT_DELAY
 
 
 def rise_time(index, period):
@@ -186,8 +208,8 @@ def wake_cycles():
     return power_down() + [Cycle(pd=0)]
 
 
-def write(addr, data):
-    return Cycle(we=1, addr=addr, din=data)
+def write(addr, data, mask=0xFF):
+    return Cycle(we=1, addr=addr, din=data, mask=mask)
 
 
 def read(addr, data):
@@ -202,6 +224,10 @@ def row_pass_byte(row):
     return (row << 4) | (~row & 0xF)
 
 
+def row_pass_mask(row):
+    return ROW_PASS_MASKS[row]
+
+
 def row_reads(contents):
     return [read(row_pass_word(row), contents[row_pass_word(row)]) for row in range(ROWS)]
 
@@ -211,13 +237,22 @@ def row_reads(contents):
 # ----------------------------------------------------------------------------
 
 def row_pass():
+    """One masked write to each row's word, then a read of each.
+
+    Every DIN bit is the complement of the stored bit, so a mask bit that
+    fails to pass leaves its bit as it was and one that fails to block
+    flips it. The word read is the preload with the mask's bits flipped.
+    """
     preload = checkerboard()
     for row in range(ROWS):
         preload[row_pass_word(row)] = row_pass_byte(row) ^ 0xFF
     cycles = wake_cycles()
-    cycles += [write(row_pass_word(row), row_pass_byte(row)) for row in range(ROWS)]
-    cycles += [read(row_pass_word(row), row_pass_byte(row)) for row in range(ROWS)]
-    return Sequence(cycles, preload)
+    cycles += [write(row_pass_word(row), row_pass_byte(row), row_pass_mask(row))
+               for row in range(ROWS)]
+    sequence = Sequence(cycles, preload)
+    contents = sequence.contents()
+    cycles += [read(row_pass_word(row), contents[row_pass_word(row)]) for row in range(ROWS)]
+    return sequence
 
 
 def checkerboard_pass(inverse=False):
@@ -251,11 +286,13 @@ def retention():
                               for row in WAKE_ROWS]
     phases = {"wake": (0, len(cycles))}
 
-    # power-down at the corner's VDDH
+    # power-down at the corner's VDDH, after two masked writes
     start = len(cycles)
     first, second = row_pass_word(0), row_pass_word(1)
-    contents[first], contents[second] = 0xA5, 0x5A
-    cycles += [write(first, 0xA5), write(second, 0x5A), read(first, 0xA5), read(second, 0x5A)]
+    for word, mask in zip((first, second), RETENTION_MASKS):
+        cycles.append(write(word, contents[word] ^ 0xFF, mask))
+        contents[word] = masked_write(contents[word], contents[word] ^ 0xFF, mask)
+    cycles += [read(first, contents[first]), read(second, contents[second])]
 
     # PD clamps DOUT at once, so the last read is sampled in an idle cycle
     cycles += [Cycle(pd=0)]
@@ -341,17 +378,19 @@ def low_supply():
 
 
 def random_accesses(seed=POWER_SEED, count=POWER_ACCESSES):
+    """Random reads and writes, each with a random mask, which a read ignores."""
     generator = random.Random(seed)
     contents = checkerboard()
     cycles = wake_cycles()
     for _ in range(count):
         addr = generator.randrange(WORDS)
+        mask = generator.randrange(256)
         if generator.random() < 0.5:
             data = generator.randrange(256)
-            contents[addr] = data
-            cycles.append(write(addr, data))
+            contents[addr] = masked_write(contents[addr], data, mask)
+            cycles.append(write(addr, data, mask))
         else:
-            cycles.append(read(addr, contents[addr]))
+            cycles.append(Cycle(addr=addr, mask=mask, expect=contents[addr]))
     return Sequence(cycles, checkerboard())
 
 
@@ -384,7 +423,8 @@ def startup():
 def toggling_power_down(cycles=30):
     """PD held high while CLK and every other input toggle."""
     sequence = [Cycle(pd=1, we=index & 1, addr=0x15 if index & 1 else 0x0A,
-                      din=0x55 if index & 1 else 0xAA) for index in range(cycles)]
+                      din=0x55 if index & 1 else 0xAA, mask=0xAA if index & 1 else 0x55)
+                for index in range(cycles)]
     return Sequence(sequence, checkerboard())
 
 

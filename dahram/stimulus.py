@@ -5,7 +5,8 @@
 from dahram import patterns
 
 PINS = ["PD", "WE", "A4", "A3", "A2", "A1", "A0",
-        "DIN7", "DIN6", "DIN5", "DIN4", "DIN3", "DIN2", "DIN1", "DIN0"]
+        "DIN7", "DIN6", "DIN5", "DIN4", "DIN3", "DIN2", "DIN1", "DIN0",
+        "WM7", "WM6", "WM5", "WM4", "WM3", "WM2", "WM1", "WM0"]
 
 EDGE = 1e-9
 
@@ -17,6 +18,8 @@ def pin_value(cycle, pin):
         return cycle.we
     if pin.startswith("A"):
         return (cycle.addr >> int(pin[1:])) & 1
+    if pin.startswith("WM"):
+        return (cycle.mask >> int(pin[2:])) & 1
     return (cycle.din >> int(pin[3:])) & 1
 
 
@@ -48,8 +51,9 @@ def pwl_source(sequences, pin, supply, selector):
         value = select([value_at(s, index, pin) for s in sequences], selector)
         if value == previous:
             continue
-        start = f"{{{index}*tclk+{patterns.INPUT_DELAY:g}}}"
-        end = f"{{{index}*tclk+{patterns.INPUT_DELAY + EDGE:g}}}"
+        delay = patterns.input_delay(pin)
+        start = f"{{{index}*tclk+{delay:g}}}" if delay else f"{{{index}*tclk}}"
+        end = f"{{{index}*tclk+{delay + EDGE:g}}}"
         points.append(f"{start} {{{supply}*{previous}}}")
         points.append(f"{end} {{{supply}*{value}}}")
         previous = value
@@ -192,8 +196,8 @@ def pin_points(sequence, pin):
     for index in range(1, len(sequence)):
         value, previous = value_at(sequence, index, pin), points[-1][1]
         if value != previous:
-            points += [((index, patterns.INPUT_DELAY), previous),
-                       ((index, patterns.INPUT_DELAY + EDGE), value)]
+            delay = patterns.input_delay(pin)
+            points += [((index, delay), previous), ((index, delay + EDGE), value)]
     return points
 
 

@@ -65,6 +65,10 @@ have their pins in the order below.
      - input
      - VDDL
      - write data
+   * - WM7..WM0
+     - input
+     - VDDL
+     - bit-write mask, high writes DIN bit i and low keeps bit i
    * - DOUT7..DOUT0
      - output
      - VDDL
@@ -88,7 +92,7 @@ The macro has three supply regions, listed in the table below.
      - Contents
    * - always-on island
      - VDDH
-     - 16 up-shifters, sequencer, isolation gates, wordline clamps, header
+     - 24 up-shifters, sequencer, isolation gates, wordline clamps, header
        driver
    * - gated periphery
      - VDDP, from VDDH through the header
@@ -112,10 +116,19 @@ VDDL 0.8 V, failsafe bench, run J of section 5.1), and once VDDL is lost PD_H ri
 4.1 Accesses
 ------------
 
-Each rising edge of CLK in the RUN state is one access. WE, A4..A0 and DIN
-are sampled at the rising edge, and must change at the falling edge. A read
-drives DOUT within the access time after the edge and holds it until the
-next read. A write leaves DOUT unchanged.
+Each rising edge of CLK in the RUN state is one access. WE, A4..A0, DIN
+and WM are sampled at the rising edge, and must change at the falling edge.
+A read drives DOUT within the access time after the edge and holds it until
+the next read, and ignores WM. A write leaves DOUT unchanged.
+
+A write changes only the bits whose mask bit is high, so one bit or any set
+of bits of a word can be written without a read-modify-write cycle. Each
+mask bit crosses up through its own ls_up, gated by PD like DIN, and is
+registered beside DIN. Bit i's write driver drives its bitlines only when
+the write enable and mask bit i are both high. Otherwise it holds them at
+VDDP through the cycle, so the masked cells of the selected row see a read
+with their bitlines held high, which the read SNM row covers. With WM7..WM0
+all high a write is a whole-word write.
 
 4.2 Power-down and wake
 -----------------------
@@ -142,6 +155,7 @@ sequencer's states. r1 to r4 are the rising edges after PD falls.
    WE       ________________________/‾‾‾‾‾‾‾‾‾‾‾\___________________________________
    A4..A0   ========================X               a                   X===========
    DIN      ========================X     d     X===================================
+   WM       ========================X     m     X===================================
    DOUT       0                                         X       d       X   0
    access                               write        read        read
 
@@ -172,7 +186,7 @@ of the sign-off runs at VDDL 0.8 V.
      - every corner and crossing, VDDL 0.8 V and 1.8 V
    * - input change
      - at the falling edge
-     - WE, A4..A0, DIN; PD while CLK is low
+     - WE, A4..A0, DIN, WM; PD while CLK is low
 
 5 Specification
 ===============
@@ -590,7 +604,10 @@ lowest VDDL of 0.8 V is marked.
 
 .. image:: min_vddl.png
 
-The schematic of the up-shifter is shown below.
+Both plots predate the longer MPP and MPD2 of the up-shifter and MP2 of the
+down-shifter (design failures, section 31), which slow the rising edges
+of both. The rows of section 5.1 come from the present sizes. The schematic of
+the up-shifter is shown below.
 
 .. image:: ls_up_schematic.png
 

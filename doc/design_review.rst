@@ -52,8 +52,11 @@ signoff/pending.
      - high
      - The off PMOS of 25 VDDL gates leak about 6 uA at ff, 70 C and VDDL
        1.8 V when 0.35 um long.
-     - Every VDDL PMOS that is off in power-down is about 1 um long. The
-       bench's drivers and loads have their own VDDL source.
+     - Every VDDL PMOS that is off in power-down is at least 1 um long,
+       2 um in the up-shifter's PD inverter, 1.15 um in its second input
+       inverter and 1.25 um in the down-shifter's output stage, for the current at VRET once the masks
+       added eight up-shifters (design failures, section 31). The bench's
+       drivers and loads have their own VDDL source.
      - pdcurrent at ff_hot and VDDL 1.8 V, printing ``vddl_ua`` beside the
        total.
    * - R5
@@ -268,6 +271,21 @@ signoff/pending.
      - The clean clone CI run of section 2.1, timed, with the march's tt
        pattern-1 analysis seconds as the machine's yardstick, and the
        ``ci_time`` row of the open items while it is over 60 minutes.
+   * - R25
+     - high
+     - With the bit-write masks gating only the write drivers, a masked
+       bit's column mux still opened onto a driver that holds its write
+       bitlines at VDDP, so the cell drove its read current into it for
+       the whole wordline pulse. The power bench drew 270.8 uW at tt
+       against 68.5 uW (design failures, section 30).
+     - Each bit slice derives its own write selects from its own write
+       enable, which carries its registered mask, so a masked bit keeps
+       its write path shut and its selected cell sees an ordinary read.
+     - The power bench's random masks (power_uw, power_bound_uw); the
+       retention bench's two masked writes at every corner
+       (``mask_errors``); the row pass's sixteen masked writes at tt
+       (``mask_errors_row_pass``); the write-path block bench at every
+       corner (``mask_write_errors``), with the planted crossed mask lane.
 
 2 Run time
 ==========

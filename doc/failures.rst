@@ -619,3 +619,63 @@ Fix
   0.034 ns at the five corners. No row holds failsafe_ns, so the error hid
   no failure; startup_errors counts hdr_on, iso and READY through the whole
   run as before.
+
+30 Masked bits held their bitlines against the cell
+===================================================
+
+Seen
+  With the first cut of the bit-write masks, the power bench at tt, whose
+  random writes carry random masks, drew 270.8 uW on average, against 68.5
+  uW before the masks, with a cycle-to-cycle sigma of 227.8 uW. Every read
+  was right.
+
+Cause
+  The mask gated only each write driver's enable. The column mux's write
+  selects were still shared by all eight bits, so a masked bit's mux opened
+  its selected column onto a write driver that held both write bitlines at
+  VDDP. The cell then pulled its low bitline against that driver through
+  the mux for the whole wordline pulse, a read current of tens of
+  microamperes for each masked bit.
+
+Fix
+  Each bit slice derives its own pair of write selects from its own write
+  enable, which carries the mask, and the column half (two and2b gates
+  beside the mux), so a masked bit keeps its write path shut and its cell
+  sees an ordinary read. The power bench then drew 70.3 uW at tt, with a
+  bound of 85.3 uW, and read every word right.
+
+31 The mask shifters took the power-down current at VRET over its limit
+=======================================================================
+
+Seen
+  With the eight mask up-shifters added, the power-down current bench at
+  VDDH and VDDL 0.7 V (ff_hot, every input toggling) gave 0.121 uA against
+  the limit of 0.1 uA of pd_current_vret_ua, 0.110 uA of it from VDDL
+  (schematic netlists with the drawn bank, ``signoff sim``).
+
+Cause
+  In power-down each up-shifter's VDDL input stage holds its PD inverter
+  and its second input inverter with their PMOS off at full VDDL, and each
+  down-shifter its output PMOS. At ff, 70 C and 0.7 V an operating point of
+  one cell of each gave 3.55 nA for an up-shifter, 2.70 nA of it in MPD2
+  (3/1 lvt) and 0.82 nA in MPP (0.42/1 lvt), whatever its input, and 2.21
+  nA for a down-shifter, in its MP2 (2/1 lvt). Eight more up-shifters added
+  about 28 nA. The leakage of these lvt devices falls steeply with length
+  just above 1 um (MPD2 gives 3.00 nA at 1.1 um and 2.45 nA at 1.25 um).
+
+Fix
+  Three lengths were tried on MPD2 alone, each through the drawn bank's
+  sign-off (DRC, LVS and bank_delay_ns at its five corners): 2 um gave a
+  bank delay of 9.15 ns, 1.5 um 7.37 ns, and 1.25 um 6.41 ns with a shifter
+  skew of 19.2 % at ff_hot and VDDL 1.2 V, against 5.51 ns and 9.72 %
+  before. A fourth try, MPP 2 um, MPD2 1.1 um and the down-shifter's MP2
+  2 um, gave 0.082 uA but more than doubled the down-shifter's rising
+  delay (1.53 to 3.73 ns at tt and VDDL 0.8 V). Kept: MPP 2 um long, whose
+  pull-up acts only when PD falls, MPD2 1.15 um and MP2 1.25 um. With MPP
+  longer at the old start of the bank's VDDL PMOS row, the devices after it
+  moved under the IN feed and LVS found each input pin shorted to the
+  stage, so the row now starts 1 um further left and MPP grows to the left.
+  The bench then gave 0.083 uA at VRET, the bank passed DRC and LVS with a
+  bank delay of 6.04 ns, and the shifter bench gave 6.03 ns rising, 4.66 ns
+  falling and 15.2 % of skew at worst, and a down-shifter rise of 2.05 ns
+  at tt and 3.89 ns at ss_cold (VDDL 0.8 V, against 1.53 and 2.98 ns).

@@ -11,10 +11,10 @@
 # right.
 set devices {
     ls_up {
-        MPP    pfet_01v8_lvt   0.42  1.00  1    pdb   PD    VDDL
+        MPP    pfet_01v8_lvt   0.42  2.00  1    pdb   PD    VDDL
         MPA1   pfet_01v8_lvt   1.00  0.35  1    d1    IN    VDDL
         MPA2   pfet_01v8_lvt   0.42  0.35  1    d1    pdb   VDDL
-        MPD2   pfet_01v8_lvt   3.00  1.00  1    d2    d1    VDDL
+        MPD2   pfet_01v8_lvt   3.00  1.15  1    d2    d1    VDDL
         MNP    nfet_01v8_lvt   0.42  0.35  1    pdb   PD    VSS
         MNA1   nfet_01v8_lvt   2.00  0.35  1    d1    IN    na
         MNA2   nfet_01v8_lvt   2.00  0.35  1    na    pdb   VSS
@@ -40,7 +40,7 @@ set devices {
     }
     ls_down {
         MP1    pfet_01v8_lvt   1.00  0.35  1    n1    IN    VDDL
-        MP2    pfet_01v8_lvt   2.00  1.00  1    OUT   n1    VDDL
+        MP2    pfet_01v8_lvt   2.00  1.25  1    OUT   n1    VDDL
         MN1    nfet_01v8_lvt   0.50  0.35  1    n1    IN    VSS
         MN2    nfet_01v8_lvt   1.00  0.35  1    OUT   n1    VSS
     }
@@ -61,7 +61,7 @@ set devices {
 # a spacing error of m2 or li in a channel means a column has to move.
 set rows {
     ls_up {
-        low_p   {@2.2 MPP MPA2 MPA1 MPD2}
+        low_p   {@1.2 MPP MPA2 MPA1 MPD2}
         low_n   {@11.7 MND2 MNA1 MNA2 MNP}
         high_p  {@0.6 MD +1.0 {MP1 MP2} MPY +1.0 MK +1.0 MPI1 MPI2 MPO1 MPO2 MPO3}
         high_n  {@9.33 MN2 +1.3 MN1 +1.0 MN3 MNI1=MPI1 MNI2=MPI2 MNO2=MPO1 MNO1=MPO2 MNO3=MPO3}

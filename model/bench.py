@@ -2,7 +2,6 @@
 # bench.py  model bench: block runs, fit, whole-macro reads
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import json
 import math
 import os
@@ -361,24 +360,15 @@ def macro_read(sim):
     return check.waves(read_table(sim.folder / "model_read.dat"), ["clk", "ready"] + check.DOUT)
 
 
-def phase(sequence, vddl):
-    """The sequence with the reads at other VDDL left unchecked."""
-    start, stop = sequence.phases[vddl]
-    cycles = [cycle if start <= index < stop else dataclasses.replace(cycle, expect=None)
-              for index, cycle in enumerate(sequence.cycles)]
-    return dataclasses.replace(sequence, cycles=cycles)
-
-
 def read_figures(sequence, found, vddl):
     """Bits read wrong and the worst access at one VDDL, as the march measures them, at that VDDL's levels."""
     period = float(setting("tclk"))
     supply = min(vddl, float(setting("vdd")))
-    reads = phase(sequence, vddl)
     douts = {name: found[name] for name in check.DOUT}
-    errors = check.read_errors(reads, douts, period, supply)
+    errors = check.read_errors(sequence, douts, period, supply, vddl)
     if errors:
         return errors, math.nan
-    times = check.access_times(reads, found["clk"], douts, period, supply)
+    times = check.access_times(sequence, found["clk"], douts, period, supply, vddl)
     if not times:
         raise BenchError(f"no read changed DOUT at VDDL {vddl} V")
     return 0, max(times) * 1e9

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt dahram VDDL VDDH VSS CLK PD WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ WM7 WM6 WM5 WM4 WM3 WM2 WM1 WM0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 READY
 
 * ----------------------------------------------------------------------------
@@ -20,6 +21,15 @@ xlsdin3 DIN3 PD DIN3_H VDDL VDDH VSS ls_up
 xlsdin2 DIN2 PD DIN2_H VDDL VDDH VSS ls_up
 xlsdin1 DIN1 PD DIN1_H VDDL VDDH VSS ls_up
 xlsdin0 DIN0 PD DIN0_H VDDL VDDH VSS ls_up
+
+xlswm7  WM7  PD WM7_H  VDDL VDDH VSS ls_up
+xlswm6  WM6  PD WM6_H  VDDL VDDH VSS ls_up
+xlswm5  WM5  PD WM5_H  VDDL VDDH VSS ls_up
+xlswm4  WM4  PD WM4_H  VDDL VDDH VSS ls_up
+xlswm3  WM3  PD WM3_H  VDDL VDDH VSS ls_up
+xlswm2  WM2  PD WM2_H  VDDL VDDH VSS ls_up
+xlswm1  WM1  PD WM1_H  VDDL VDDH VSS ls_up
+xlswm0  WM0  PD WM0_H  VDDL VDDH VSS ls_up
 
 * fail-safe, so power-down is read while VDDL is absent
 xlspd PD PD_H VDDL VDDH VSS ls_up_fs
@@ -46,8 +56,9 @@ xiso0 QB0 ISO DOUT0_H VDDH VSS iso_gate
 
 xcontrol CLK_H WE_H A4_H A3_H A2_H A1_H A0_H
 + DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H DIN2_H DIN1_H DIN0_H
-+ PCH_HOLD ISO A4Q A3Q A2Q A1Q WLEN PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN SAE
-+ D7 D6 D5 D4 D3 D2 D1 D0 VDDP VSS control
++ WM7_H WM6_H WM5_H WM4_H WM3_H WM2_H WM1_H WM0_H
++ PCH_HOLD ISO A4Q A3Q A2Q A1Q WLEN PCHB RSELB0 RSELB1 SAE
++ D7 D6 D5 D4 D3 D2 D1 D0 WEN7 WEN6 WEN5 WEN4 WEN3 WEN2 WEN1 WEN0 VDDP VSS control
 
 xdecoder A4Q A3Q A2Q A1Q WLEN ISO
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS decoder
@@ -58,8 +69,8 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 
 xcolumn BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
-+ PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN SAE PCH_HOLD
-+ D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ PCHB RSELB0 RSELB1 SAE PCH_HOLD
++ D7 D6 D5 D4 D3 D2 D1 D0 WEN7 WEN6 WEN5 WEN4 WEN3 WEN2 WEN1 WEN0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB0 VDDP VSS column
 
 * ----------------------------------------------------------------------------
@@ -83,7 +94,7 @@ xwires BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 B
 + BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15
 + BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H
-+ DIN2_H DIN1_H DIN0_H DOUT7_H DOUT6_H DOUT5_H DOUT4_H DOUT3_H DOUT2_H DOUT1_H
++ DIN2_H DIN1_H DIN0_H WM7_H WM6_H WM5_H WM4_H WM3_H WM2_H WM1_H WM0_H DOUT7_H DOUT6_H DOUT5_H DOUT4_H DOUT3_H DOUT2_H DOUT1_H
 + DOUT0_H PD_H ISO PCHB SAE WLEN VSS wires
 
 .ends dahram

@@ -9,7 +9,8 @@
 + BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13
 + BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DIN7_H
-+ DIN6_H DIN5_H DIN4_H DIN3_H DIN2_H DIN1_H DIN0_H DOUT7_H DOUT6_H
++ DIN6_H DIN5_H DIN4_H DIN3_H DIN2_H DIN1_H DIN0_H WM7_H WM6_H WM5_H
++ WM4_H WM3_H WM2_H WM1_H WM0_H DOUT7_H DOUT6_H
 + DOUT5_H DOUT4_H DOUT3_H DOUT2_H DOUT1_H DOUT0_H PD_H ISO PCHB SAE WLEN
 + VSS
 
@@ -77,6 +78,14 @@ cw_din3_h    DIN3_H     VSS     8.0f      $   80 um  0.10   shifter to register
 cw_din2_h    DIN2_H     VSS     8.0f      $   80 um  0.10   shifter to register
 cw_din1_h    DIN1_H     VSS     8.0f      $   80 um  0.10   shifter to register
 cw_din0_h    DIN0_H     VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm7_h     WM7_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm6_h     WM6_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm5_h     WM5_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm4_h     WM4_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm3_h     WM3_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm2_h     WM2_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm1_h     WM1_H      VSS     8.0f      $   80 um  0.10   shifter to register
+cw_wm0_h     WM0_H      VSS     8.0f      $   80 um  0.10   shifter to register
 cw_dout7_h   DOUT7_H    VSS    10.0f      $  100 um  0.10   isolation gate to down-shifter
 cw_dout6_h   DOUT6_H    VSS    10.0f      $  100 um  0.10   isolation gate to down-shifter
 cw_dout5_h   DOUT5_H    VSS    10.0f      $  100 um  0.10   isolation gate to down-shifter

@@ -43,7 +43,7 @@ SEQUENCES = {
 def vector_line(cycle):
     flags = (cycle.pd << 2) | (cycle.we << 1) | int(cycle.is_read)
     expect = cycle.expect if cycle.is_read else 0
-    return f"{flags:02x}{cycle.addr:02x}{cycle.din:02x}{expect:02x}"
+    return f"{flags:02x}{cycle.addr:02x}{cycle.din:02x}{cycle.mask:02x}{expect:02x}"
 
 
 def write_vectors(sequence, folder):
@@ -150,3 +150,19 @@ def test_array_lost_when_woken_at_vret(image, tmp_path):
     release = sequence.releases()[-1]
     figures, _ = simulate(image, sequence, str(tmp_path), lowered(restore=release + 1))
     assert figures["read_errors"] == len(patterns.RETENTION_WORDS)
+
+
+def test_masked_write(image, tmp_path):
+    """Only the bits whose mask is high are written, and a write with no mask bit high changes nothing."""
+    cycles = patterns.wake_cycles()
+    cycles += [patterns.write(7, 0xF0, 0x3C), patterns.read(7, 0x33)]
+    cycles += [patterns.write(7, 0x00, 0x00), patterns.read(7, 0x33)]
+    cycles += [patterns.write(7, 0xF0, 0xFF), patterns.read(7, 0xF0)]
+    figures, output = simulate(image, patterns.Sequence(cycles, [0x0F] * patterns.WORDS), str(tmp_path))
+    assert figures["reads"] == 3
+    assert figures["read_errors"] == 0, output
+
+    # the same reads expected of a write that ignores its mask
+    cycles[3].expect = cycles[5].expect = 0xF0
+    figures, _ = simulate(image, patterns.Sequence(cycles, [0x0F] * patterns.WORDS), str(tmp_path))
+    assert figures["read_errors"] == 2

@@ -113,6 +113,64 @@ def test_wrong_bit_counts_once(row_pass):
     assert result["address_errors"] == 1
 
 
+def test_wrong_bit_of_a_masked_word_is_a_mask_error(row_pass):
+    index = reads(row_pass)[6]
+    columns = synthesise(row_pass, {}, flips=[(index, 3)])
+    result = check.figures("march", row_pass, columns, PERIOD, SUPPLY, pattern=0)
+    assert result["mask_errors"] == 1
+
+
+def test_row_pass_masks_pass_and_block_every_bit(row_pass):
+    """Each mask bit is high in eight rows and low in eight, over both values of its cell."""
+    writes = [cycle for cycle in row_pass.cycles if cycle.is_write]
+    assert len(writes) == patterns.ROWS
+    for bit in range(patterns.BITS):
+        cases = [((cycle.mask >> bit) & 1, (row_pass.preload[cycle.addr] >> bit) & 1) for cycle in writes]
+        assert sorted(set(cases)) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        assert sum(mask for mask, _ in cases) == patterns.ROWS // 2
+    assert all(cycle.din == row_pass.preload[cycle.addr] ^ 0xFF for cycle in writes)
+    assert {0x00, 0xFF} <= {cycle.mask for cycle in writes}
+    assert len({cycle.expect for cycle in row_pass.cycles if cycle.is_read}) == patterns.ROWS
+
+
+def test_checkerboard_has_no_mask_errors():
+    sequence = patterns.march(1)
+    result = check.figures("march", sequence, synthesise(sequence, {}), PERIOD, SUPPLY, pattern=1)
+    assert "mask_errors" not in result
+
+
+def test_masked_write_keeps_the_masked_bits():
+    assert patterns.masked_write(0x0F, 0xF0, 0x3C) == 0x33
+    assert patterns.masked_write(0x0F, 0xF0, 0x00) == 0x0F
+    assert patterns.masked_write(0x0F, 0xF0, 0xFF) == 0xF0
+
+
+def test_random_accesses_apply_their_masks():
+    sequence = patterns.random_accesses()
+    words = list(sequence.preload)
+    masks = set()
+    for cycle in sequence.cycles:
+        if cycle.is_write:
+            masks.add(cycle.mask)
+            words[cycle.addr] = (words[cycle.addr] & ~cycle.mask) | (cycle.din & cycle.mask)
+        elif cycle.is_read:
+            assert cycle.expect == words[cycle.addr]
+    assert len(masks) > 1 and 0xFF not in masks
+
+
+def test_access_time_of_one_phase():
+    """Reads outside the phase are left out of its access time."""
+    sequence = patterns.model_read()
+    start, stop = sequence.phases[1.2]
+    delays = {index: 30e-9 for index in reads(sequence) if not start <= index < stop}
+    delays.update({index: 20e-9 for index in reads(sequence) if start <= index < stop})
+    found = check.waves(synthesise(sequence, delays), ["clk"] + check.DOUT)
+    douts = {name: found[name] for name in check.DOUT}
+    times = check.access_times(sequence, found["clk"], douts, PERIOD, SUPPLY, 1.2)
+    assert len(times) == 2
+    assert max(times) == pytest.approx(20.5e-9, abs=0.2e-9)
+
+
 def test_checkerboard_errors_are_bit_errors():
     sequence = patterns.march(2)
     index = reads(sequence)[0]
@@ -276,7 +334,7 @@ def test_preload_time_before_first_access():
     for sequence in (patterns.march(0), patterns.march(1), patterns.retention(), patterns.random_accesses()):
         first = next(index for index, cycle in enumerate(sequence.cycles) if cycle.is_read or cycle.is_write)
         t = sequence.preload_time(PERIOD)
-        assert first * PERIOD + patterns.INPUT_DELAY + EDGE < t < patterns.rise_time(first, PERIOD)
+        assert first * PERIOD + patterns.PD_DELAY + EDGE < t < patterns.rise_time(first, PERIOD)
 
 
 def test_startup_preload_checked_before_vddh_is_cut():

@@ -24,6 +24,14 @@ module dahram (
     input  DIN2,
     input  DIN1,
     input  DIN0,
+    input  WM7,
+    input  WM6,
+    input  WM5,
+    input  WM4,
+    input  WM3,
+    input  WM2,
+    input  WM1,
+    input  WM0,
     output DOUT7,
     output DOUT6,
     output DOUT5,
@@ -54,6 +62,7 @@ module dahram (
 
     wire [4:0] address = {A4, A3, A2, A1, A0};
     wire [7:0] din     = {DIN7, DIN6, DIN5, DIN4, DIN3, DIN2, DIN1, DIN0};
+    wire [7:0] mask    = {WM7, WM6, WM5, WM4, WM3, WM2, WM1, WM0};
 
     // ------------------------------------------------------------------------
     // Supplies
@@ -150,7 +159,9 @@ module dahram (
     endtask
 
     // An access starts only in RUN, so the first rising edge after a wake is
-    // ignored. A write leaves the latch, and DOUT, as the last read left them.
+    // ignored. A write leaves the latch, and DOUT, as the last read left them,
+    // and changes only the bits whose mask is high; an unknown mask bit makes
+    // its bit unknown.
     // An unknown CLK, WE or sequencer state makes the read data unknown, and
     // the addressed word too unless WE is known low.
     always @(posedge clk_h) begin
@@ -163,7 +174,7 @@ module dahram (
                 if (^address === 1'bx)
                     corrupt_word;
                 else
-                    words[address] <= din;
+                    words[address] <= (words[address] & ~mask) | (din & mask);
             end else begin
                 if (^address === 1'bx)
                     latch <= 8'hxx;

@@ -15,8 +15,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -80 0 0 {name=MP1 W=1.0 L=0.35 nf=1 mult=
 T {on in power-down, 0.35 um} 230 -44 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 80 0 0 {name=MN1 W=0.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {half of MP1 for balanced edges} 230 116 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -80 0 0 {name=MP2 W=2.0 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {off in power-down, 1 um long} 490 -44 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -80 0 0 {name=MP2 W=2.0 L=1.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {off in power-down, 1.25 um long} 490 -44 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 80 0 0 {name=MN2 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drives the DOUT load} 490 116 0 0 0.18 0.18 {}
 N 100 0 180 0 {}

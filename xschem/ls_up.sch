@@ -14,8 +14,8 @@ C {iopin.sym} 40 -320 0 1 {name=p4 lab=VDDL}
 C {iopin.sym} 900 -320 0 1 {name=p5 lab=VDDH}
 C {iopin.sym} 40 320 0 1 {name=p6 lab=VSS}
 T {VDDL input drivers} 40 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -180 0 0 {name=MPP W=0.42 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {off in PD, 1 um long} 130 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -180 0 0 {name=MPP W=0.42 L=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {off in PD, 2 um long} 130 -144 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 180 0 0 {name=MNP W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {PD inverter, minimum} 130 216 0 0 0.18 0.18 {}
 N 80 -180 80 0 {}
@@ -66,8 +66,8 @@ N 480 -210 480 -320 {}
 N 480 -180 500 -180 {}
 N 500 -180 500 -320 {}
 C {lab_wire.sym} 520 -90 0 0 {name=l3 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MPD2 W=3.0 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {off in PD, 1 um long, 3 um wide} 630 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MPD2 W=3.0 L=1.15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {off in PD, 1.15 um long, 3 um wide} 630 -144 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 180 0 0 {name=MND2 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drives MN1 gate} 630 216 0 0 0.18 0.18 {}
 N 480 -90 560 -90 {}

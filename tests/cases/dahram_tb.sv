@@ -13,8 +13,8 @@ module dahram_tb;
     localparam int WORDS       = 32;
     localparam int REPORTED    = 20;
 
-    // vector fields: flags (bit 2 PD, bit 1 WE, bit 0 read), address, DIN, expected DOUT
-    logic [31:0] vectors [0:MAX_CYCLES - 1];
+    // vector fields: flags (bit 2 PD, bit 1 WE, bit 0 read), address, DIN, WM, expected DOUT
+    logic [39:0] vectors [0:MAX_CYCLES - 1];
     logic [7:0]  preload [0:WORDS - 1];
     logic [7:0]  sampled [0:MAX_CYCLES - 1];
     int          cycles;
@@ -29,6 +29,7 @@ module dahram_tb;
     logic       we;
     logic [4:0] address;
     logic [7:0] din;
+    logic [7:0] mask;
     wire  [7:0] dout;
     wire        ready;
 
@@ -40,6 +41,7 @@ module dahram_tb;
         vddl, vddh, vss, clk, pd, we,
         address[4], address[3], address[2], address[1], address[0],
         din[7], din[6], din[5], din[4], din[3], din[2], din[1], din[0],
+        mask[7], mask[6], mask[5], mask[4], mask[3], mask[2], mask[1], mask[0],
         dout[7], dout[6], dout[5], dout[4], dout[3], dout[2], dout[1], dout[0],
         ready
     );
@@ -58,15 +60,15 @@ module dahram_tb;
     // ------------------------------------------------------------------------
 
     function automatic logic is_pd(input int index);
-        return vectors[index][26];
+        return vectors[index][34];
     endfunction
 
     function automatic logic is_write(input int index);
-        return !vectors[index][26] && vectors[index][25];
+        return !vectors[index][34] && vectors[index][33];
     endfunction
 
     function automatic logic is_read(input int index);
-        return vectors[index][24];
+        return vectors[index][32];
     endfunction
 
     task automatic load();
@@ -92,10 +94,11 @@ module dahram_tb;
     endtask
 
     task automatic apply(input int index);
-        pd      = vectors[index][26];
-        we      = vectors[index][25];
-        address = vectors[index][20:16];
-        din     = vectors[index][15:8];
+        pd      = vectors[index][34];
+        we      = vectors[index][33];
+        address = vectors[index][28:24];
+        din     = vectors[index][23:16];
+        mask    = vectors[index][15:8];
     endtask
 
     // ------------------------------------------------------------------------
@@ -126,7 +129,7 @@ module dahram_tb;
             if (dout !== expected) begin
                 read_errors++;
                 report($sformatf("cycle %0d read of word %0d: DOUT %h, expected %h",
-                                 index, vectors[index][20:16], dout, expected));
+                                 index, vectors[index][28:24], dout, expected));
             end
             if (ready !== 1'b1) begin
                 ready_errors++;

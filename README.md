@@ -15,8 +15,9 @@ periphery VDDP and the array on VDDH.
 
 ```
  VDDL pins          always-on VDDH                gated VDDP                          VDDH
- CLK A4..A0 WE --> ls_bank (7 ls_up) --+--> registers, control (WLEN, PCHB, SAE, WEN)
+ CLK A4..A0 WE --> ls_bank (7 ls_up) --+--> registers, control (WLEN, PCHB, SAE, WEN7..WEN0)
  DIN7..DIN0 -----> 8 ls_up ------------+--> write drivers --+
+ WM7..WM0 -------> 8 ls_up ------------+
  PD -------------> ls_up_fs --> dahram_seq --> hdr_on --> header --> VDDP
                               |  iso, pch_hold --> wordline clamps, isolation gates
                               |                   predecoders, row NAND2, WL drivers --> WL0..WL15 --> 16 x 16 bitcells
@@ -41,11 +42,17 @@ instantiated by position.
 | WE           | input     | VDDL   | high writes DIN, low reads                            |
 | A4..A0       | input     | VDDL   | word address (A4..A1 row, A0 column half)             |
 | DIN7..DIN0   | input     | VDDL   | write data                                            |
+| WM7..WM0     | input     | VDDL   | bit-write mask, high writes DIN bit i, low keeps bit i |
 | DOUT7..DOUT0 | output    | VDDL   | read data, held through write cycles                  |
 | READY        | output    | VDDL   | high once accesses are accepted after power-down      |
 
 Inputs change at the falling edge of CLK, and PD changes only while CLK is
-low. Accesses are accepted from the second rising edge after PD falls. DOUT
+low. Accesses are accepted from the second rising edge after PD falls. In a
+write, DIN bit i is written only where WM bit i is high, and a bit whose mask
+is low keeps its stored value, so a single bit or any set of bits can be
+written without a read-modify-write cycle. The masks are sampled with WE, the
+address and DIN, and are ignored in a read. Tie WM7..WM0 high for whole-word
+writes. DOUT
 and READY read 0 from the moment PD rises, so the data of the last read
 before power-down is taken before PD rises: leave one idle cycle between that
 read and PD.
@@ -172,8 +179,8 @@ which is installed from PyPI (`pip install matplotlib`) for the plots alone.
 
 verilog/dahram.v is a Verilog-2005 model of the macro for simulations of the
 system around it. Its module `dahram` has the pins of section 2 in the same
-order. Each rising edge of CLK in RUN is one access, with WE, A4..A0 and
-DIN7..DIN0 sampled at that edge. Read data appears on DOUT right after the
+order. Each rising edge of CLK in RUN is one access, with WE, A4..A0,
+DIN7..DIN0 and WM7..WM0 sampled at that edge. Read data appears on DOUT right after the
 edge, because no access time is modelled. The table below gives the pin
 behaviour.
 
@@ -183,7 +190,7 @@ behaviour.
 | first rising edge after PD falls   | 0                         | 0       | no access                             |
 | from the following falling edge    | 0 until the first read    | 1       | accesses from the second rising edge  |
 | read, WE low                       | the addressed word        | 1       | kept                                  |
-| write, WE high                     | held from the last read   | 1       | DIN written                           |
+| write, WE high                     | held from the last read   | 1       | DIN written where WM is high          |
 | VDDL not at 1                      | unknown                   | unknown | kept, PD read as high                 |
 | vddh_mv from 700 to 1619, PD high  | 0                         | 0       | kept                                  |
 | vddh_mv from 700 to 1619, PD low   | unknown                   | unknown | lost                                  |
@@ -198,6 +205,7 @@ array is then kept only while PD is read as high.
 PD must be high once before the first access, as on the chip, because the
 sequencer's flops start unknown. An unknown CLK, WE or address makes the read
 data unknown, and also the written word (every word, for an unknown address).
+An unknown mask bit makes its bit of the written word unknown.
 The model prints a warning when PD changes while CLK is not low. A testbench
 can preload the array through the memory `words`, where index 0 to 31 is the
 word address and bit 0 is DIN0.
