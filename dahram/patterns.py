@@ -10,11 +10,8 @@ BITS = 8
 ROWS = 16
 COLUMNS = 16
 
-# Inputs change with the falling CLK edge, so their shifters switch inside
-# the clock's own busy window. PD changes 2 ns later, because its release
-# with the edge would race the sequencer's falling-edge flop.
-INPUT_DELAY = 0.0
-PD_DELAY = 2e-9
+# inputs change this long after the falling CLK edge
+INPUT_DELAY = 2e-9
 
 # DOUT is sampled this long before the next rising edge
 SAMPLE_MARGIN = 1e-9
@@ -179,8 +176,8 @@ def checkerboard(inverse=False):
 # Timing
 # ----------------------------------------------------------------------------
 
-def input_delay(pin):
-    return PD_DELAY if pin == "PD" else INPUT_DELAY
+def input_time(index, period):
+    return index * period + INPUT_DELAY
 
 
 def rise_time(index, period):

@@ -51,9 +51,8 @@ def pwl_source(sequences, pin, supply, selector):
         value = select([value_at(s, index, pin) for s in sequences], selector)
         if value == previous:
             continue
-        delay = patterns.input_delay(pin)
-        start = f"{{{index}*tclk+{delay:g}}}" if delay else f"{{{index}*tclk}}"
-        end = f"{{{index}*tclk+{delay + EDGE:g}}}"
+        start = f"{{{index}*tclk+{patterns.INPUT_DELAY:g}}}"
+        end = f"{{{index}*tclk+{patterns.INPUT_DELAY + EDGE:g}}}"
         points.append(f"{start} {{{supply}*{previous}}}")
         points.append(f"{end} {{{supply}*{value}}}")
         previous = value
@@ -196,8 +195,8 @@ def pin_points(sequence, pin):
     for index in range(1, len(sequence)):
         value, previous = value_at(sequence, index, pin), points[-1][1]
         if value != previous:
-            delay = patterns.input_delay(pin)
-            points += [((index, delay), previous), ((index, delay + EDGE), value)]
+            points += [((index, patterns.INPUT_DELAY), previous),
+                       ((index, patterns.INPUT_DELAY + EDGE), value)]
     return points
 
 

@@ -107,7 +107,7 @@ The supplies may come up in either order. With VDDL absent the PD shifter
 reads power-down, so the sequencer holds the header off and READY low. Its
 fail-safe senses VDDL through a stack whose foot is gated by VDDL itself,
 so while the macro is active it draws at most 0.059 uA from VDDH (ff_hot,
-VDDL 0.8 V, failsafe bench, run J of section 5.1), and once VDDL is lost PD_H rises within
+VDDL 0.8 V, failsafe bench, run N of section 5.1), and once VDDL is lost PD_H rises within
 22 to 111 ns of VDDL falling through half its level.
 
 4 Operation
@@ -176,11 +176,11 @@ of the sign-off runs at VDDL 0.8 V.
      - 10 MHz
      - 50 % duty cycle
    * - access time, CLK at VDDL/2 to DOUT at VDDL/2
-     - 13.59 ns
-     - ss_cold, VDDL 0.8 V, worst read whose data changes (run J)
+     - 14.90 ns
+     - ss_cold, VDDL 0.8 V, worst read whose data changes (run O)
    * - access time
-     - 4.90 ns
-     - tt, VDDL 1.8 V, the row pass (run J)
+     - 5.07 ns
+     - tt, VDDL 1.8 V, the row pass (run N)
    * - READY before the second rising edge after release
      - 41.2 ns to 48.3 ns
      - every corner and crossing, VDDL 0.8 V and 1.8 V
@@ -196,19 +196,29 @@ of the sign-off runs at VDDL 0.8 V.
 
 The table below gives every row of the specification and every row of the
 project's own with its limit, its worst figure over the five corners (tt,
-ss_cold, ff_hot, sf_cold, fs_hot), and its source. Every figure comes from
-run J, the clean clone CI run of commit 81caf1b, which ran ``signoff run``
-on the macro's and the drawn bank's configurations and ended SIGNOFF PASS
-for both, with every planted fault of CI caught, except ret_errors, which
-comes from run M, ``make modes`` on the same commit (section 10.3). Every
-whole-macro run of run J checked the 256 cells against their preload
-before its first access. Runs G and H, clean clone CI runs of the
-retention work before it landed, gave the same figures at the precision
-given here, except power_uw (73.3 uW from 32 random accesses, in place
-of 16 now), model_error_pct (7.79 % and 7.68 %, with the three separate
-whole-macro reads of that time) and shifter_mismatch_delay_ns (5.97 ns,
-with the shifter bench's step held to 20 ps, design review, section
-2.11).
+ss_cold, ff_hot, sf_cold, fs_hot), and its source. The figures come from
+run N, the clean clone CI run of commit 8b8cc07, the first commit with the
+bit-write masks, which ran ``signoff run`` on the macro's and the drawn
+bank's configurations. The drawn bank's ended SIGNOFF PASS, and every
+planted fault of CI was caught. The macro's met every row but bit_errors,
+144 bits wrong in the inverse checkerboard at sf_cold, and the low-VDDL
+stretch run failed its preload check. The checkerboard failed with the
+up-shifter's MPD2 at 1.15 um and the pins switched at the falling CLK
+edge together, and the low-VDDL run with that MPD2 alone (design
+failures, section 32). The present commit has MPD2 at 1.1 um, with the
+pins switched 2 ns after the falling CLK edge as before run N. The figures marked run O come from run O, the ``signoff
+sim`` runs of the present netlists: the drawn bank's sign-off (DRC, LVS
+and bank_delay_ns), the shifter bench at the five corners without
+mismatch, the power-down current bench at ff_hot, the low-VDDL bench, and
+the march at sf_cold (the inverse checkerboard), ss_cold and tt (the
+checkerboard), at VDDL 0.8 V. ret_errors comes from run M, ``make modes`` on commit 81caf1b, before the masks (section 10.3).
+Every whole-macro run of runs N and O checked the 256 cells against their
+preload before its first access.
+
+Runs G, H and J are the clean clone CI runs of the retention work, the
+last of them (commit 81caf1b) before the masks. Run J gave access_ns of
+13.59 ns, shifter_rise_ns of 5.50 ns and pd_current_vret_ua of 0.089 uA
+at the shifter sizes of that commit.
 
 Runs A to F are earlier runs that other sections name. Run A is the clean
 clone CI run of commit dafbc54. Run B is the ``make records`` run of commit
@@ -236,7 +246,7 @@ the branch of the retention work, which landed as a whole in commit
    * - bit_errors
      - 0 bits
      - 0 bits
-     - every corner, VDDL 0.8 V
+     - every corner, VDDL 0.8 V (sf_cold inverse checkerboard, run O)
      - extracted
    * - function_tt
      - 0 bits
@@ -245,23 +255,23 @@ the branch of the retention work, which landed as a whole in commit
      - extracted
    * - access_ns
      - at most 40 ns
-     - 13.59 ns
-     - ss_cold, VDDL 0.8 V
+     - 14.90 ns
+     - ss_cold, VDDL 0.8 V, checkerboard, run O
      - extracted
    * - shifter_rise_ns
      - at most 15 ns
-     - 5.50 ns
-     - ss_cold, VDDL 0.8 V
+     - 5.85 ns
+     - ss_cold, VDDL 0.8 V, run O
      - extracted
    * - shifter_fall_ns
      - at most 15 ns
-     - 4.53 ns
-     - ss_cold, VDDL 0.8 V
+     - 4.61 ns
+     - ss_cold, VDDL 0.8 V, run O
      - extracted
    * - shifter_skew_pct (stretch)
      - at most 20 %
-     - 9.72 %
-     - ff_hot, VDDL 1.2 V
+     - 13.39 %
+     - ff_hot, VDDL 1.2 V, run O
      - extracted
    * - read_snm_mv
      - at least 100 mV
@@ -275,18 +285,18 @@ the branch of the retention work, which landed as a whole in commit
      - extracted
    * - pd_current_ua
      - at most 3 uA
-     - 0.239 uA
-     - ff_hot, VDDL 1.8 V
+     - 0.287 uA
+     - ff_hot, VDDL 1.8 V, run O
      - extracted
    * - power_uw
      - at most 100 uW
-     - 68.5 uW
+     - 69.6 uW
      - tt, VDDL 0.8 V, 16 random accesses
      - extracted
    * - low_vddl_errors (stretch)
      - 0 bits
      - 0 bits, under Sparse
-     - tt, VDDL 0.6 V, 1 MHz
+     - tt, VDDL 0.6 V, 1 MHz, run O
      - extracted
    * - startup_errors
      - 0 errors
@@ -295,7 +305,7 @@ the branch of the retention work, which landed as a whole in commit
      - extracted
    * - model_error_pct
      - at most 15 %
-     - 8.15 %
+     - 5.52 %
      - fs_hot
      - model against extracted
    * - sequencer_bench_failures
@@ -335,7 +345,7 @@ the branch of the retention work, which landed as a whole in commit
      - extracted
    * - power_bound_uw (project)
      - at most 100 uW
-     - 86.9 uW
+     - 84.4 uW
      - tt, VDDL 0.8 V
      - extracted
    * - wake_errors (project)
@@ -343,6 +353,21 @@ the branch of the retention work, which landed as a whole in commit
      - 0 bits
      - every corner
      - extracted
+   * - mask_errors (project)
+     - 0 bits
+     - 0 bits
+     - every corner
+     - extracted
+   * - mask_errors_row_pass (project)
+     - 0 bits
+     - 0 bits
+     - tt, VDDL 0.8 V and 1.8 V
+     - extracted
+   * - mask_write_errors (project)
+     - 0 bits
+     - 0 bits
+     - every corner
+     - schematic
    * - sa_offset_sigma_mv (project)
      - at most 15 mV
      - 9.12 mV
@@ -365,8 +390,8 @@ the branch of the retention work, which landed as a whole in commit
      - schematic
    * - shifter_mismatch_delay_ns (project)
      - at most 15 ns
-     - 5.98 ns
-     - ss_cold, VDDL 0.8 V, 30 samples
+     - 6.43 ns
+     - ss_cold, VDDL 0.8 V, 30 samples, MPD2 1.15 um
      - extracted
    * - model_read_errors (project)
      - 0 bits
@@ -401,7 +426,7 @@ the branch of the retention work, which landed as a whole in commit
    * - pd_current_vret_ua (project)
      - at most 0.1 uA
      - 0.089 uA
-     - ff_hot, VDDH and VDDL 0.7 V
+     - ff_hot, VDDH and VDDL 0.7 V, run O
      - extracted
    * - failsafe_active_ua (project)
      - at most 0.1 uA
@@ -410,7 +435,7 @@ the branch of the retention work, which landed as a whole in commit
      - schematic
 
 The drawn bank's own configuration holds bank_delay_ns at most 15 ns, met
-at 5.51 ns (ss_cold, VDDL 0.8 V, extracted, run J), with no DRC error and
+at 5.85 ns (ss_cold, VDDL 0.8 V, extracted, run O), with no DRC error and
 an LVS match.
 
 5.2 Mismatch
@@ -734,10 +759,10 @@ current that flows from VDDL.
      - 0.239 uA
      - 0.113 uA
 
-Run C took 32 random accesses. The power bench of CI now takes 16, whose
-average at VDDL 0.8 V is 68.5 uW with a standard error of 8.3 %, so the
-bound of three standard errors, 86.9 uW, stays under the limit of 100 uW
-(run J, project row power_bound_uw). Writes draw about 90 uW and reads
+Run C took 32 random accesses. The power bench of CI now takes 16, each
+with a random mask, whose average at VDDL 0.8 V is 69.6 uW with a standard
+error of 6.6 %, so the bound of three standard errors, 84.4 uW, stays
+under the limit of 100 uW (run N, project row power_bound_uw). Writes draw about 90 uW and reads
 about 50 uW, so the average follows the share of writes.
 
 10 Retention at VRET
@@ -882,7 +907,7 @@ gives wake_errors and retention_errors and checks every cell at its end.
      - 117.5 mV, mean less three sigma
      - sf_cold, 0 C, 30 samples
      - schematic
-     - J
+     - N
    * - ret_errors (modes)
      - 0 bits
      - 0 bits
@@ -900,22 +925,23 @@ gives wake_errors and retention_errors and checks every cell at its end.
      - 0 bits
      - every corner
      - extracted
-     - J
+     - N
    * - retention_errors
      - 0 bits
      - 0 bits
      - every corner
      - extracted
-     - J
+     - N
    * - pd_current_vret_ua (project)
      - at most 0.1 uA
      - 0.089 uA
      - ff_hot, VDDL 0.7 V
      - extracted
-     - J
+     - O
 
-Run J is the clean clone CI run of section 5.1, and run M the ``make
-modes`` run of the same commit. In run M READY rose 41.3 ns (ss_cold) to
+Runs N and O are those of section 5.1, and run M is the ``make modes`` run
+of commit 81caf1b, before the masks, which ``make modes`` has not repeated
+since. In run M READY rose 41.3 ns (ss_cold) to
 46.4 ns (ff_hot) before the second rising edge after each release, both
 after the power-down at the corner's VDDH and after the retention at VRET.
 
@@ -927,10 +953,11 @@ and ret_errors were 0 bits, and READY rose 41.3 ns before the second
 rising edge after each release, as with VDDL at VRET.
 
 The power-down current at VRET comes from the power-down current bench at
-VDDH and VDDL 0.7 V, ff_hot, with every input toggling (run J, and run R5
-before it). Of its
-0.089 uA, 0.080 uA flows from VDDL, which feeds only the shifters' input
-stages and the down-shifters, and the rest from VDDH. It is not taken from
+VDDH and VDDL 0.7 V, ff_hot, with every input toggling (run O). Of its
+0.089 uA, 0.077 uA flows from VDDL, which feeds only the input stages of
+the 24 up-shifters and the 9 down-shifters, and the rest from VDDH. The
+eight mask up-shifters took it to 0.121 uA before their off VDDL PMOS were
+lengthened (design failures, section 31). It is not taken from
 the retention bench, because there VDDH still took back current from the
 macro 0.5 us after the ramp down (0.55 uA averaged over the last 1.5 us of
 the hold at ff_hot, 0.53 uA at ss_cold, runs of commit fa1f3a3).
@@ -1002,7 +1029,7 @@ the retention work, which landed as a whole in commit 81caf1b.
 
 The shifter bank is drawn by a Magic script: seven up-shifter slices (A4..A0,
 CLK, WE) and the DOUT0 down-shifter, 207.9 um by 25.7 um, with 186 devices
-and 20 ports. Its extraction, with 530 wiring capacitors, is simulated in
+and 20 ports. Its extraction, with wiring capacitance only, is simulated in
 every whole-macro bench. In each up-shifter the mirror pair is five
 fingers of one width, 0.5 um by 0.15 um: MP1 in the centre, two fingers
 of MP2 on each side with their drains towards it, and a dummy at each end,
@@ -1015,7 +1042,7 @@ so the ratio of 4 is set by count.
 
 The items below are open in signoff/pending.
 
-- CI takes 79.0 minutes on a clean clone (run J), against its budget of
+- CI takes 75.7 minutes on a clean clone (run N), against its budget of
   60 minutes.
 - The whole-macro retention at VRET runs in ``make modes``, outside CI.
 - The model bench's planted fault runs at a release only.

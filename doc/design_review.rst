@@ -53,7 +53,7 @@ signoff/pending.
      - The off PMOS of 25 VDDL gates leak about 6 uA at ff, 70 C and VDDL
        1.8 V when 0.35 um long.
      - Every VDDL PMOS that is off in power-down is at least 1 um long,
-       2 um in the up-shifter's PD inverter, 1.15 um in its second input
+       2 um in the up-shifter's PD inverter, 1.1 um in its second input
        inverter and 1.25 um in the down-shifter's output stage, for the current at VRET once the masks
        added eight up-shifters (design failures, section 31). The bench's
        drivers and loads have their own VDDL source.
@@ -1290,25 +1290,21 @@ figures.
 2.10 The run-time table of this release
 ---------------------------------------
 
-The clean clone CI run of commit 81caf1b (run J of the datasheet) ran
-``.ci/run`` in a fresh clone with a copy of the shared folder beside it
-and without write bits, an empty HOME, CI=true and nothing else on the
-machine. It exited 0 after 4,737 s (79.0 minutes), with SIGNOFF PASS for
-both configurations: the spec check met all 32 rows in 4,312 s, and the
-three planted faults of CI were caught in 356 s. Before ``signoff run``,
-the build and 184 tests took about 5 minutes, the test of the inverted
-preload among them. The machine's yardstick, the march at tt, pattern 1,
-took 1,686 s of analysis with eight runs sharing the cores (18,952
-accepted and 7,594 rejected timepoints, 114,609 Newton iterations),
-against 2,409 to 2,475 s for the first march runs of the clean clone CI
-run of commit 18878ab (section 2.9).
+The clean clone CI run of commit 8b8cc07 (run N of the datasheet), the
+first with the bit-write masks, ran ``.ci/run`` in a fresh clone with a
+copy of the shared folder beside it and without write bits, an empty HOME,
+CI=true and nothing else on the machine. It exited after 4,544 s (75.7
+minutes), against 4,737 s for run J of commit 81caf1b. The drawn bank's
+configuration ended SIGNOFF PASS, and the macro's spec check took 4,154 s
+and failed bit_errors at sf_cold (design failures, section 32). The four
+planted faults of CI were caught in 310 s. The machine's yardstick, the
+march at tt, pattern 1, took 1,872 s of analysis with eight runs sharing
+the cores, against 1,686 s in run J.
 
 The table below gives each bench's processor time and the operating point
 of its runs, the total analysis time less the transient's, from the run
-logs of run J (``scripts/run_times.py`` on the run's spec folder, which
-leaves out seqbench and seqflow, since they run no ngspice). The model
-bench's operating points are those of its whole-macro read, the only one
-of its decks that prints the transient's time.
+logs of run N (``scripts/run_times.py`` on the run's spec folder, which
+leaves out seqbench and seqflow, since they run no ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -1322,105 +1318,108 @@ of its decks that prints the transient's time.
      - Largest operating point, s
    * - march
      - 12
-     - 332.7
-     - 32.3 (sf_cold_pattern_2_vddl_0.8)
+     - 350.7
+     - 34.5 (sf_cold_pattern_2_vddl_0.8)
      - 6.0
-     - 8.8
+     - 9.8
    * - model
      - 5
-     - 77.0
-     - 16.6 (ss_cold)
-     - 6.6
-     - 7.7
+     - 61.1
+     - 13.5 (ss_cold)
+     - 7.8
+     - 9.6
    * - retention
      - 5
-     - 54.4
+     - 55.8
      - 12.1 (sf_cold)
-     - 5.0
-     - 5.5
-   * - shifter
-     - 40
-     - 24.3
-     - 1.2 (sf_cold_vddl_1.2)
-     - not printed
-     - not printed
+     - 5.6
+     - 11.2
    * - startup
      - 5
-     - 21.6
-     - 4.9 (fs_hot)
-     - 5.4
-     - 6.6
+     - 24.4
+     - 6.3 (sf_cold)
+     - 6.3
+     - 7.8
    * - lowv
      - 1
-     - 17.9
-     - 17.9 (tt_tclk_1e-06_vddl_0.6)
-     - 17.5
-     - 17.5
+     - 17.3
+     - 17.3 (tt_tclk_1e-06_vddl_0.6)
+     - 18.4
+     - 18.4
+   * - shifter
+     - 40
+     - 11.3
+     - 1.0 (sf_cold_vddl_1.2)
+     - not printed
+     - not printed
    * - pdcurrent
      - 3
-     - 13.8
-     - 5.4 (ff_hot_vddl_1.8)
-     - 6.1
-     - 8.9
+     - 10.4
+     - 4.1 (ff_hot_vddl_1.8)
+     - 6.7
+     - 10.4
    * - power
      - 1
+     - 9.3
+     - 9.3 (tt)
      - 8.7
-     - 8.7 (tt)
-     - 4.4
-     - 4.4
-   * - column
-     - 150
-     - 5.0
-     - 0.0 (fs_hot_sample_13)
+     - 8.7
+   * - writemask
+     - 5
+     - 4.2
+     - 0.9 (ff_hot)
      - not printed
      - not printed
    * - snm
      - 300
-     - 3.9
-     - 0.0 (ff_hot_temp_70_vdd_1.62_sample_27)
+     - 2.6
+     - 0.0 (fs_hot_temp_0_vdd_1.62_sample_25)
+     - not printed
+     - not printed
+   * - column
+     - 150
+     - 2.1
+     - 0.0 (tt_sample_10)
      - not printed
      - not printed
    * - writemargin
      - 150
-     - 1.2
-     - 0.0 (sf_cold_sample_25)
+     - 0.7
+     - 0.0 (sf_cold_sample_17)
      - not printed
      - not printed
    * - failsafe
      - 5
-     - 0.7
-     - 0.1 (tt_vddl_0.8)
+     - 0.4
+     - 0.1 (ss_cold_vddl_0.8)
      - not printed
      - not printed
    * - saoffset
      - 150
-     - 0.6
-     - 0.0 (tt_sample_6)
+     - 0.3
+     - 0.0 (tt_sample_7)
      - not printed
      - not printed
 
-The runs took 561.9 CPU-minutes of analysis in all.
+The runs took 550.4 CPU-minutes of analysis in all, against 561.9 in run
+J. The march took 350.7 CPU-minutes against 332.7, with the pins switched
+at the falling CLK edge, and the model bench 61.1 against 77.0 and the
+shifter bench 11.3 against 24.3, though neither bench changed, so the same
+runs still vary by 15 % or more between CI runs.
 
-The operating point of the whole-macro runs took 4 to 18 s. Before the
-switches replaced the 512 ``.ic`` nodes of the preload, it took 289 s at
-tt, 382 s at ss_cold, 356 s at ff_hot, 389 s at sf_cold and 378 s at
-fs_hot on copies of the march deck of commit f41b7d7, measured outside
-the project with one ngspice process each, which ran about 190 Newton
-iterations of 1.5 to 2 s each. The other whole-macro benches of that
-commit carried the same 512 ``.ic`` nodes, but their operating points
-were not timed one by one. The low-VDDL run's 17.5 s is that of the
-Sparse solver it chooses.
-
-The march's ten checkerboard runs took 27.6 to 32.3 minutes each and its
-two row passes about 18 minutes. signoff gave the eight cores first to
-eight checkerboard runs, so the last two (fs_hot) started about 30
-minutes into the run and ended at 62 minutes, and the model bench, whose
-five runs came last, ended at 70. Two rounds of checkerboard runs take
-about 60 minutes by themselves, so with the build, the tests and the
-planted faults CI can't come under about 70 minutes on this machine,
-whatever the other benches cost, and ci_time stays open at 79.0 minutes.
-The next lever is the pins switched with the falling CLK edge (section
-2.11), 5 to 8 % of each march run.
+The masks add eight up-shifters, eight registers, eight three-input write
+enables and sixteen write selects to every whole-macro netlist. Run side
+by side, the row pass at tt and VDDL 0.8 V took 737 s of analysis with
+the masks against 660 s on commit eb03493 before them (+11.7 %), and its
+length in cycles did not change, since each row takes one masked write in
+place of its plain one. The checks of the masks were folded into runs
+that exist: the row pass at tt, the retention bench's two writes before
+its power-down at every corner, and the power bench's random writes. The
+row pass was not run at the other four corners, which would have added
+four runs of about 18 CPU-minutes. The write-path block bench adds five
+runs of 4.2 CPU-minutes in all. The pins switched at the falling CLK edge
+were to pay for the rest and were given up again (section 2.11), so the
+masks are not paid for, and ci_time stays open.
 
 2.11 Trials of this release
 ---------------------------
@@ -1509,9 +1508,11 @@ the end and DOUT's crossings compared with the same copy unchanged.
 Switching the pins with the falling CLK edge saves 5 to 8 % of the march,
 because the address shifters then switch inside the falling edge's window
 rather than after it. It moves every bench's stimulus, and it was run at
-three corners on short copies and at tt in full only, so it is not taken
-into this release. PD would stay 2 ns after the edge, because its release
-with the edge would race the sequencer's falling-edge flop.
+three corners on short copies and at tt in full only, so it was not taken
+into that release. Commit 8b8cc07 took it in with the bit-write masks, PD
+still 2 ns after the edge, and together with that commit's longer MPD2 it
+lost writes at sf_cold, so it was given up again (design failures,
+section 32).
 
 The shifter bench ran with the step capped at its tstep of 20 ps, about
 11,000 timepoints a run. The table below compares that cap with larger

@@ -671,11 +671,44 @@ Fix
   before. A fourth try, MPP 2 um, MPD2 1.1 um and the down-shifter's MP2
   2 um, gave 0.082 uA but more than doubled the down-shifter's rising
   delay (1.53 to 3.73 ns at tt and VDDL 0.8 V). Kept: MPP 2 um long, whose
-  pull-up acts only when PD falls, MPD2 1.15 um and MP2 1.25 um. With MPP
+  pull-up acts only when PD falls, MPD2 1.1 um (1.15 um in run N, see
+  section 32) and MP2 1.25 um. With MPP
   longer at the old start of the bank's VDDL PMOS row, the devices after it
   moved under the IN feed and LVS found each input pin shorted to the
   stage, so the row now starts 1 um further left and MPP grows to the left.
-  The bench then gave 0.083 uA at VRET, the bank passed DRC and LVS with a
-  bank delay of 6.04 ns, and the shifter bench gave 6.03 ns rising, 4.66 ns
-  falling and 15.2 % of skew at worst, and a down-shifter rise of 2.05 ns
-  at tt and 3.89 ns at ss_cold (VDDL 0.8 V, against 1.53 and 2.98 ns).
+  With MPD2 at 1.1 um the bench gave 0.089 uA at VRET and 0.287 uA at
+  ff_hot and VDDL 1.8 V, the bank passed DRC and LVS with a bank delay of
+  5.85 ns, and the shifter bench gave 5.85 ns rising, 4.61 ns falling and
+  13.4 % of skew at worst, and a down-shifter rise of 2.05 ns at tt and
+  3.89 ns at ss_cold (VDDL 0.8 V, against 1.53 and 2.98 ns).
+
+32 Writes lost with the longer MPD2 and the pins at the falling edge
+====================================================================
+
+Seen
+  The clean clone CI run of commit 8b8cc07 (run N of the datasheet), with
+  MPD2 1.15 um long and every pin but PD switched with the falling CLK
+  edge, read 144 bits wrong in the inverse checkerboard at sf_cold, VDDL
+  0.8 V, in 24 of the 26 words from word 6 on, although the preload check before the
+  first access passed. Its low-VDDL stretch run (tt, VDDL 0.6 V, 1 MHz)
+  found the eight cells of word 27 written to 0 before the first access,
+  a word the sequence never addresses.
+
+Cause
+  Not traced to a node. Copies of that commit run with ``signoff sim``
+  isolate the two changes. At sf_cold the inverse checkerboard read right
+  with MPD2 at 1.15 um and the pins 2 ns after the edge, and with MPD2 at
+  1 um and the pins at the edge, so only the two together fail it. The
+  low-VDDL run failed with MPD2 at 1.15 um whichever way the pins switched
+  (a lost write of word 28 once MPP was also back at 1 um), and passed with
+  the sizes before the masks and with MPD2 at 1.1 um. At 0.6 V the
+  up-shifter's VDDL inverter is the weakest stage of a pin edge, so its
+  length moves the edge by far more than its share at 0.8 V.
+
+Fix
+  MPD2 is 1.1 um long and the pins switch 2 ns after the falling CLK edge
+  again, so the saving of section 2.11 of the design review is given up.
+  With these netlists (run O of the datasheet) the inverse checkerboard at
+  sf_cold and the checkerboard at ss_cold and tt read every bit right, with
+  no hold error and access times of 14.27, 14.90 and 8.99 ns, and the
+  low-VDDL run read every bit right.

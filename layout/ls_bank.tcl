@@ -14,7 +14,7 @@ set devices {
         MPP    pfet_01v8_lvt   0.42  2.00  1    pdb   PD    VDDL
         MPA1   pfet_01v8_lvt   1.00  0.35  1    d1    IN    VDDL
         MPA2   pfet_01v8_lvt   0.42  0.35  1    d1    pdb   VDDL
-        MPD2   pfet_01v8_lvt   3.00  1.15  1    d2    d1    VDDL
+        MPD2   pfet_01v8_lvt   3.00  1.10  1    d2    d1    VDDL
         MNP    nfet_01v8_lvt   0.42  0.35  1    pdb   PD    VSS
         MNA1   nfet_01v8_lvt   2.00  0.35  1    d1    IN    na
         MNA2   nfet_01v8_lvt   2.00  0.35  1    na    pdb   VSS

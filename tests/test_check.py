@@ -334,7 +334,7 @@ def test_preload_time_before_first_access():
     for sequence in (patterns.march(0), patterns.march(1), patterns.retention(), patterns.random_accesses()):
         first = next(index for index, cycle in enumerate(sequence.cycles) if cycle.is_read or cycle.is_write)
         t = sequence.preload_time(PERIOD)
-        assert first * PERIOD + patterns.PD_DELAY + EDGE < t < patterns.rise_time(first, PERIOD)
+        assert first * PERIOD + patterns.INPUT_DELAY + EDGE < t < patterns.rise_time(first, PERIOD)
 
 
 def test_startup_preload_checked_before_vddh_is_cut():

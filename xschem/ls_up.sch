@@ -66,8 +66,8 @@ N 480 -210 480 -320 {}
 N 480 -180 500 -180 {}
 N 500 -180 500 -320 {}
 C {lab_wire.sym} 520 -90 0 0 {name=l3 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MPD2 W=3.0 L=1.15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {off in PD, 1.15 um long, 3 um wide} 630 -144 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -180 0 0 {name=MPD2 W=3.0 L=1.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {off in PD, 1.1 um long, 3 um wide} 630 -144 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 180 0 0 {name=MND2 W=1.0 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drives MN1 gate} 630 216 0 0 0.18 0.18 {}
 N 480 -90 560 -90 {}

@@ -63,31 +63,40 @@ The dahram datasheet, in doc/, gives every row of the specification and
 of the project with its limit, worst figure, corner and source, with the
 plots of access time, shifter delay, the bitcell's butterfly, the sense
 amplifier's offset, power and the minimum VDDL. The table below gives the
-worst figure of each row from the clean clone CI run of commit 81caf1b (run
-J of the datasheet), which ran `signoff run` on both configurations and
-ended SIGNOFF PASS for each, with the three planted faults of CI caught.
-The whole-macro benches simulate the extracted shifter bank and the
-schematic netlists of every other block. The rows of the retention at VRET
-marked (modes) come from `make modes` on the same commit (run M), outside
-CI. The model's records and plots come from the `make records` runs of the
+worst figure of each row from the clean clone CI run of commit 8b8cc07 (run
+N of the datasheet), the first commit with the bit-write masks, which ran
+`signoff run` on both configurations. The drawn bank's configuration ended
+SIGNOFF PASS and the four planted faults of CI were caught. The macro's met
+every row but bit_errors, which read 144 bits wrong in the inverse
+checkerboard at sf_cold, and the low-VDDL stretch run, whose preload check
+failed. The checkerboard failed with that commit's MPD2 of the up-shifter
+(1.15 um long) and its pins switched at the falling CLK edge together, the
+low-VDDL run with that MPD2 alone (design failures, section 32), and the
+present commit has MPD2 1.1 um long and the pins 2 ns after the edge. The
+figures marked (O) come from `signoff sim` runs of the present netlists
+(run O of the datasheet, section 5.1), and the other figures from run N.
+The whole-macro benches simulate the extracted shifter bank and the schematic netlists of
+every other block. The rows of the retention at VRET marked (modes) come
+from `make modes` on commit 81caf1b (run M), before the masks, outside CI.
+The model's records and plots come from the `make records` runs of the
 retention work's circuits (datasheet, section 6).
 
 | Row                        | Limit           | Worst figure          | Corner, condition              | Source     |
 |----------------------------|-----------------|-----------------------|--------------------------------|------------|
-| bit_errors                 | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
+| bit_errors                 | 0 bits          | 0 bits (N and O)      | every corner, VDDL 0.8 V       | extracted  |
 | function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
-| access_ns                  | at most 40 ns   | 13.59 ns              | ss_cold, VDDL 0.8 V            | extracted  |
-| shifter_rise_ns            | at most 15 ns   | 5.50 ns               | ss_cold, VDDL 0.8 V            | extracted  |
-| shifter_fall_ns            | at most 15 ns   | 4.53 ns               | ss_cold, VDDL 0.8 V            | extracted  |
-| shifter_skew_pct (stretch) | at most 20 %    | 9.72 %                | ff_hot, VDDL 1.2 V             | extracted  |
-| bank_delay_ns              | at most 15 ns   | 5.51 ns               | ss_cold, VDDL 0.8 V            | extracted  |
+| access_ns                  | at most 40 ns   | 14.90 ns (O)          | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_rise_ns            | at most 15 ns   | 5.85 ns (O)           | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_fall_ns            | at most 15 ns   | 4.61 ns (O)           | ss_cold, VDDL 0.8 V            | extracted  |
+| shifter_skew_pct (stretch) | at most 20 %    | 13.39 % (O)           | ff_hot, VDDL 1.2 V             | extracted  |
+| bank_delay_ns              | at most 15 ns   | 5.85 ns (O)           | ss_cold, VDDL 0.8 V            | extracted  |
 | read_snm_mv                | at least 100 mV | 203.1 mV (3 sigma)    | sf_cold, 70 C, VDDH 1.62 V     | schematic  |
 | retention_errors           | 0 bits          | 0 bits                | every corner                   | extracted  |
-| pd_current_ua              | at most 3 uA    | 0.239 uA              | ff_hot, VDDL 1.8 V             | extracted  |
-| power_uw                   | at most 100 uW  | 68.5 uW               | tt, 16 random accesses         | extracted  |
-| low_vddl_errors (stretch)  | 0 bits          | 0 bits, under Sparse  | tt, VDDL 0.6 V, 1 MHz          | extracted  |
+| pd_current_ua              | at most 3 uA    | 0.287 uA (O)          | ff_hot, VDDL 1.8 V             | extracted  |
+| power_uw                   | at most 100 uW  | 69.6 uW               | tt, 16 random accesses         | extracted  |
+| low_vddl_errors (stretch)  | 0 bits          | 0 bits, Sparse (O)    | tt, VDDL 0.6 V, 1 MHz          | extracted  |
 | startup_errors             | 0 errors        | 0 errors              | every corner                   | extracted  |
-| model_error_pct            | at most 15 %    | 8.15 %                | fs_hot                         | model      |
+| model_error_pct            | at most 15 %    | 5.52 %                | fs_hot                         | model      |
 | sequencer_bench_failures   | 0 failures      | 0 failures            | RTL                            | RTL        |
 | sequencer_reset_unknowns   | 0 outputs       | 0 outputs             | RTL                            | RTL        |
 | sequencer_route_violations | 0 violations    | 0 violations          | stock flow, sky130hd           | routed     |
@@ -95,17 +104,20 @@ retention work's circuits (datasheet, section 6).
 | sequencer_hold_slack_ns    | at least 0 ns   | 33.976 ns             | slow corner, 5 % derate        | routed     |
 | hold_errors                | 0 bits          | 0 bits                | every corner, VDDL 0.8 V       | extracted  |
 | hold_errors_row_pass       | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
-| power_bound_uw             | at most 100 uW  | 86.9 uW               | tt                             | extracted  |
+| power_bound_uw             | at most 100 uW  | 84.4 uW               | tt                             | extracted  |
 | wake_errors                | 0 bits          | 0 bits                | every corner                   | extracted  |
+| mask_errors                | 0 bits          | 0 bits                | every corner                   | extracted  |
+| mask_errors_row_pass       | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
+| mask_write_errors          | 0 bits          | 0 bits                | every corner                   | schematic  |
 | ret_errors (modes)         | 0 bits          | 0 bits                | every corner, VRET 0.7 V       | extracted  |
 | hold_snm_mv                | at least 100 mV | 117.5 mV (3 sigma)    | sf_cold, 0 C, VRET 0.7 V       | schematic  |
-| pd_current_vret_ua         | at most 0.1 uA  | 0.089 uA              | ff_hot, VDDH and VDDL 0.7 V    | extracted  |
+| pd_current_vret_ua         | at most 0.1 uA  | 0.089 uA (O)          | ff_hot, VDDH and VDDL 0.7 V    | extracted  |
 | failsafe_active_ua         | at most 0.1 uA  | 0.059 uA              | ff_hot, VDDL 0.8 V             | schematic  |
 | sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  |
 | read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  |
 | split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  |
 | write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  |
-| shifter_mismatch_delay_ns  | at most 15 ns   | 5.98 ns               | ss_cold, 30 samples            | extracted  |
+| shifter_mismatch_delay_ns  | at most 15 ns   | 6.43 ns               | ss_cold, 30 samples, MPD2 1.15 um | extracted  |
 | model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted |
 | min_vddl_v                 | at most 0.8 V   | 0.659 V               | sf_cold, 0 C                   | model      |
 | array_fail_log10           | at most -9      | -41.5                 | fs_hot                         | model      |
@@ -114,11 +126,11 @@ retention work's circuits (datasheet, section 6).
 Every run that starts from a preloaded array checks all 256 cells against
 the preload before its first access, and fails if one is off it.
 
-That CI run took 79.0 minutes (4,737 s) on this session's machine, whose
-march took 1,686 s of analysis at tt, pattern 1, with eight runs sharing
+That CI run took 75.7 minutes (4,544 s) on this session's machine, whose
+march took 1,872 s of analysis at tt, pattern 1, with eight runs sharing
 the cores. That is within CI's hard limit of 120 minutes but not within
 its budget of 60, which stays the open item ci_time: the locked rows' 12
-march runs of about 28 minutes each need two rounds of the eight cores by
+march runs of about 30 minutes each need two rounds of the eight cores by
 themselves (design review, section 2.10). The planted fault of the model
 bench runs at a release only, because with signoff's share of cores for
 each fault it would add about 25 minutes to CI.
