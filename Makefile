@@ -8,6 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG     := signoff/dahram.toml
 BANK       := signoff/ls_bank.toml
+CORE       := signoff/core.toml
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
@@ -75,13 +76,15 @@ flow:
 	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) $(PYTHON) -m dahram.seqflow
 
 # ----------------------------------------------------------------------------
-# Shifter bank layout
+# Layout
 # ----------------------------------------------------------------------------
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+CORE_PARTS := build/layout/array/array.gds build/layout/column/column_upper.gds \
+              build/layout/sense_amp/sense_amp.gds
 
-layout: build/layout/ls_bank.gds
+layout: build/layout/ls_bank.gds build/layout/core/core.gds build/pex/core.spice
 
 # Magic would add to the cells left by the last run, so they are removed first.
 build/layout/ls_bank.gds: layout/ls_bank.tcl | build/layout
@@ -89,8 +92,39 @@ build/layout/ls_bank.gds: layout/ls_bank.tcl | build/layout
 	cd build/layout && $(MAGIC) ../../layout/ls_bank.tcl > magic.log 2>&1
 	@test -s $@
 
+# each part of the core in a folder of its own, then the core from their GDS
+define draw
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../../$< > magic.log 2>&1
+	@test -s $@
+endef
+
+build/layout/array/array.gds: layout/array.tcl
+	$(draw)
+
+build/layout/column/column_upper.gds: layout/column.tcl
+	$(draw)
+
+build/layout/sense_amp/sense_amp.gds: layout/sense_amp.tcl
+	$(draw)
+
+build/layout/core/core.gds: layout/core.tcl $(CORE_PARTS)
+	$(draw)
+
+# The macro's benches simulate the core's extraction with its couplings under
+# 0.2 fF folded to ground. Each net keeps its capacitance, and the capacitors
+# fall from 8,714 to 2,225, which cut a whole-macro run by a sixth (design
+# review, section 2.12). The core's own configuration simulates all of them.
+build/pex/core.spice: build/layout/core/core.gds scripts/fold_caps.py
+	@mkdir -p $(@D)
+	signoff extract $(CORE) core
+	$(PYTHON) scripts/fold_caps.py build/extracted/core.spice $@
+
 doc/ls_bank_layout.png: build/layout/ls_bank.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+doc/core_layout.png: build/layout/core/core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=800 -rd height=760
 
 build/layout:
 	mkdir -p $@
@@ -157,14 +191,17 @@ datasheet:
 test: netlist seq layout
 	$(PYTHON) -m pytest -q tests
 
-# The drawn bank's run is short, so it goes beside the macro's and its log is
-# printed once both have ended. Either verdict failing fails the check.
+# The drawn bank's run is short, so it goes beside the others and its log is
+# printed once all have ended. The drawn core's run comes before the macro's,
+# because eight whole-macro runs of 2.7 GB each leave no memory for its
+# simulations. Any verdict failing fails the check.
 check: test
 	signoff run $(BANK) > build/bank_signoff.log 2>&1 & bank=$$!; \
+	signoff run $(CORE); core=$$?; \
 	signoff run $(CONFIG); macro=$$?; \
 	wait $$bank; status=$$?; \
 	cat build/bank_signoff.log; \
-	test $$macro -eq 0 && test $$status -eq 0
+	test $$core -eq 0 && test $$macro -eq 0 && test $$status -eq 0
 
 clean:
 	rm -rf build

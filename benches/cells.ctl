@@ -9,8 +9,8 @@ let qb = vector(256)
 let cell = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let q[cell] = v(xdut.xarray.xr{$row}c{$col}.q)[cells_index]
-    let qb[cell] = v(xdut.xarray.xr{$row}c{$col}.qb)[cells_index]
+    let q[cell] = v(xdut.xcore.xarray_xr{$row}c{$col}_q)[cells_index]
+    let qb[cell] = v(xdut.xcore.xarray_xr{$row}c{$col}_qb)[cells_index]
     let cell = cell + 1
   end
 end

@@ -106,14 +106,16 @@ xdiso   0 0 0 vddh vddh iso     sky130_fd_sc_hd__buf_1
 * Wire and gate loads
 * ----------------------------------------------------------------------------
 
-cw_bl0   bl0     0  7.2f
-cw_blb0  blb0    0  7.2f
-cw_bl1   bl1     0  7.2f
-cw_blb1  blb1    0  7.2f
-cw_pchb  pchb    0  6.0f
-cw_sae   sae     0  6.0f
+* The bitline, wordline, PCHB and SAE wires are the largest of each in the
+* extraction of the drawn core.
+cw_bl0   bl0     0  7.0f
+cw_blb0  blb0    0  7.0f
+cw_bl1   bl1     0  7.0f
+cw_blb1  blb1    0  7.0f
+cw_pchb  pchb    0  19.1f
+cw_sae   sae     0  52.3f
 cw_wlen  wlen    0  4.0f
-cw_wl15  wl15    0  7.5f
+cw_wl15  wl15    0  22.6f
 cw_dout0 dout0_h 0  10.0f
 
 * rest of the row (0.76 fF a cell) and seven more sense amplifiers (6 fF

@@ -9,6 +9,7 @@ dahram lowv bench
 .include spice/decoder.spice
 .include spice/array.spice
 .include spice/column.spice
+.include spice/core.spice
 .include spice/wires.spice
 .include build/seq/dahram_seq.spice
 .include benches/bench_cells.spice

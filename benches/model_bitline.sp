@@ -75,11 +75,11 @@ xmux   bl0 blb0 bl1 blb1 0 vddp 0 0 sbl0 sblb0 wbl0 wblb0 vddp 0 colmux
 xwd    0 0 wbl0 wblb0 vddp 0 write_driver
 xsa    sbl0 sblb0 0 vddp q0 qb0 vddp 0 sense_amp
 
-* wires as in the macro's wire loads
-cw_bl0  bl0  0  7.2f
-cw_blb0 blb0 0  7.2f
-cw_bl1  bl1  0  7.2f
-cw_blb1 blb1 0  7.2f
+* bitline wires of the drawn core, from its extraction
+cw_bl0  bl0  0  7.0f
+cw_blb0 blb0 0  7.0f
+cw_bl1  bl1  0  7.0f
+cw_blb1 blb1 0  7.0f
 
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 isink  bl0 0 pwl(0 0 1n 0 1.01n 10u 3n 10u 3.01n 0)

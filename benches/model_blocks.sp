@@ -96,7 +96,8 @@ xrc15  blw blw wlc vddh 0 bitcell
 .ic v(xrc4.qb)={vdd}  v(xrc5.qb)=0  v(xrc6.qb)={vdd}  v(xrc7.qb)=0
 .ic v(xrc8.qb)={vdd}  v(xrc9.qb)=0  v(xrc10.qb)={vdd} v(xrc11.qb)=0
 .ic v(xrc12.qb)={vdd} v(xrc13.qb)=0 v(xrc14.qb)={vdd} v(xrc15.qb)=0
-cw_wlc wlc 0 7.5f
+* the wordline wire of the drawn core, from its extraction
+cw_wlc wlc 0 22.6f
 .ic v(wlc)=0
 iwl    0 wlc pwl(0 0 2n 0 2.01n 10u 60n 10u)
 
@@ -118,7 +119,7 @@ xdrvf  0 0 wlf vddp 0 wl_driver
 xmux  bl blb vddp vddp 0 vddp 0 0 sbl sblb vddp vddp vddp 0 colmux
 xsae  0 sae_src 0 0 vddp vddp  sae  sky130_fd_sc_hd__and2b_2
 vsae  sae_src 0  pwl(0 0 2n 0 2.3n {vdd})
-cw_sae  sae  0  6f
+cw_sae  sae  0  52.3f
 cl_sae  sae  0  42f
 xsa   sbl sblb sae 0 q qb vddp 0 sense_amp
 xiso  qb 0 dout_h vddh 0 iso_gate

@@ -9,6 +9,7 @@ dahram retention bench
 .include spice/decoder.spice
 .include spice/array.spice
 .include spice/column.spice
+.include spice/core.spice
 .include spice/wires.spice
 .include build/seq/dahram_seq.spice
 .include benches/bench_cells.spice
@@ -29,7 +30,7 @@ set wr_vecnames
 save clk ready dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save xdut.xarray.xr{$row}c{$col}.q xdut.xarray.xr{$row}c{$col}.qb
+    save xdut.xcore.xarray_xr{$row}c{$col}_q xdut.xcore.xarray_xr{$row}c{$col}_qb
   end
 end
 tran 0.5n $&tstop 0 $&tmax

@@ -37,8 +37,9 @@ xhold  hold_src 0 0 vddh vddh  pch_hold  sky130_fd_sc_hd__buf_1
 vsae   sae_src   0  pwl(0 0 1.5n 0 1.6n {vdd})
 xsae   0 sae_src 0 0 vddp vddp  sae  sky130_fd_sc_hd__and2b_2
 
-* SAE wire, and the other seven sense amplifiers at 6 fF each (tt)
-cwsae  sae  0  6f
+* SAE wire of the drawn core, and the other seven sense amplifiers at 6 fF
+* each (tt)
+cwsae  sae  0  52.3f
 clsae  sae  0  42f
 
 * ----------------------------------------------------------------------------

@@ -57,7 +57,7 @@ def stage(out, sequence):
     """What the run is doing now, as (key, line)."""
     logs = glob.glob(os.path.join(out, "spec", BENCH, "*", "run.log"))
     if not logs:
-        return "prepare", "extracting the shifter bank and writing the deck"
+        return "prepare", "extracting the shifter bank and core and writing the deck"
     done = cycles_done(logs[0])
     if done is None:
         return "op", "operating point of the whole macro, then cycle 1"
@@ -106,7 +106,7 @@ def run(out=OUT):
     log_path = out.rstrip("/") + ".log"
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--out", out]
     print(f"dahram demonstration at tt, VDDL {VDDL} V, {1e-6 / PERIOD:.0f} MHz: "
-          f"{len(sequence)} cycles of the whole macro with the extracted shifter bank")
+          f"{len(sequence)} cycles of the whole macro with the extracted shifter bank and core")
     start = time.monotonic()
     shown, last_print = None, 0.0
     with open(log_path, "w") as log:

@@ -15,9 +15,11 @@ in power-down while the array keeps its data on VDDH, and a sequencer orders
 the header, the precharge release and READY.
 
 Each figure below names the run that made it and its source: the model, the
-schematic netlists, or the extracted shifter bank. The whole-macro benches
-simulate the extracted bank beside the schematic netlists of every other
-block.
+schematic netlists, or the extracted layouts. The shifter bank and the core
+(the array with its column periphery) are drawn, and the whole-macro
+benches simulate both extracted beside the schematic netlists of every
+other block. The block benches of the sense amplifier and the column
+simulate the drawn sense amplifier extracted.
 
 2 Pins
 ======
@@ -1027,6 +1029,9 @@ the retention work, which landed as a whole in commit 81caf1b.
 11 Layout
 =========
 
+11.1 Shifter bank
+-----------------
+
 The shifter bank is drawn by a Magic script: seven up-shifter slices (A4..A0,
 CLK, WE) and the DOUT0 down-shifter, 207.9 um by 25.7 um, with 186 devices
 and 20 ports. Its extraction, with wiring capacitance only, is simulated in
@@ -1036,6 +1041,39 @@ of MP2 on each side with their drains towards it, and a dummy at each end,
 so the ratio of 4 is set by count.
 
 .. image:: ls_bank_layout.png
+
+11.2 Core
+---------
+
+The core is the 16 by 16 array with the column periphery under it, drawn
+under the kit's standard logic rules by four Magic scripts: the array, the
+upper column slice, the sense amplifier and the core that places them. It
+measures 65.9 um by 62.5 um (4,118 um\ :sup:`2`), with 2,232 devices and
+56 ports, and its extraction, with wiring capacitance only, is simulated
+in every whole-macro bench in place of the array and column netlists.
+
+The bitcell is 4.00 um by 1.65 um (6.60 um\ :sup:`2`). Each row is the
+mirror of the one below it, so that a pair of rows shares the bitline
+contacts and n-tap on one edge and the VSS rail and p-tap on the other.
+The wordline is one straight poly line through both access gates, with a
+contact in every cell to its metal 1 strap. The bitlines run vertically
+in metal 2, and VDDH and VSS horizontally in metal 1 to straps at the
+array's right edge, beside a p-tap strip that holds the substrate of the
+last column.
+
+Each data bit has one column slice, 8.00 um wide, under its two columns:
+precharge and the column mux of both columns, the write driver and its two
+and2b_1 write selects, and under them the sense amplifier. The devices of
+BL and BLB mirror each other about the column's centre. The sense
+amplifier's latch pairs are split into two fingers each, laid out dummy,
+A, B, B, A, dummy about the slice's centre line, and the isolation pair
+and the buffers of sa and sab sit symmetrically about the same line with
+equal wires. D and WEN pass through the sense amplifier on metal 2 tracks
+kept clear for them. The upper slice's VDDP well and the array's VDDH
+wells are 1.70 um apart, against the 1.27 um that the rules ask between
+wells on different nets, and the bitlines cross that gap in metal 2.
+
+.. image:: core_layout.png
 
 12 Open items
 =============

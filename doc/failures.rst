@@ -712,3 +712,22 @@ Fix
   sf_cold and the checkerboard at ss_cold and tt read every bit right, with
   no hold error and access times of 14.27, 14.90 and 8.99 ns, and the
   low-VDDL run read every bit right.
+
+33 Periphery supply open in the first drawn core
+================================================
+
+Seen
+  The first build of the core passed DRC, but LVS found the VDDP port on
+  no device, with the wells and sources of the sense amplifiers and of the
+  upper column slices on two nets of their own.
+
+Cause
+  The core script drew each via1 at the cut's own 0.15 um. Magic draws
+  its contact types as the cut with its enclosure and writes no cut into
+  the GDS for an area smaller than that, 0.26 um for via1, so the VDDP
+  buses never reached their strap in the GDS that the sign-off extracts.
+  DRC had nothing to flag there.
+
+Fix
+  Every via1 of the core script is drawn 0.26 um square, as in the bank's
+  script, and LVS matched the 2,232 devices of the core.

@@ -77,8 +77,8 @@ class Simulator:
     def run(self, name, deck, **conditions):
         """Run a bench deck's body after the header, kit cells and netlist; return its printed values."""
         body = (ROOT / deck).read_text().split("\n", 1)[1]
-        # the drawn bank comes from the sign-off netlist
-        body = re.sub(r"(?im)^\.include\s+spice/ls_bank\.spice\s*$", "", body)
+        # the drawn bank and core come from the sign-off netlist
+        body = re.sub(r"(?im)^\.include\s+spice/(ls_bank|core)\.spice\s*$", "", body)
         return self.run_text(name, body, **conditions)
 
     def run_text(self, name, body, **conditions):

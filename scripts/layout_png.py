@@ -5,7 +5,9 @@
 import os
 import pya
 
-# gds and png come from klayout's -rd options
+# gds and png come from klayout's -rd options, as may width and height
+size = (int(globals().get("width", 1600)), int(globals().get("height", 240)))
+
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -23,4 +25,4 @@ while not layers.at_end():
     node.visible = (node.source_layer, node.source_datatype) in shown
     layers.next()
 
-view.save_image(png, 1600, 240)
+view.save_image(png, *size)

@@ -63,15 +63,10 @@ xcontrol CLK_H WE_H A4_H A3_H A2_H A1_H A0_H
 xdecoder A4Q A3Q A2Q A1Q WLEN ISO
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS decoder
 
-xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
-+ BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDH VSS array
-
-xcolumn BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
-+ BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
+xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB RSELB0 RSELB1 SAE PCH_HOLD
 + D7 D6 D5 D4 D3 D2 D1 D0 WEN7 WEN6 WEN5 WEN4 WEN3 WEN2 WEN1 WEN0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
-+ QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB0 VDDP VSS column
++ QB7 QB6 QB5 QB4 QB3 QB2 QB1 QB0 VDDH VDDP VSS core
 
 * ----------------------------------------------------------------------------
 * Down-shifters
@@ -90,11 +85,8 @@ xlsready READY_H READY VDDL VSS ls_down
 * Wire loads
 * ----------------------------------------------------------------------------
 
-xwires BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8
-+ BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15
-+ BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H
+xwires CLK_H WE_H A4_H A3_H A2_H A1_H A0_H DIN7_H DIN6_H DIN5_H DIN4_H DIN3_H
 + DIN2_H DIN1_H DIN0_H WM7_H WM6_H WM5_H WM4_H WM3_H WM2_H WM1_H WM0_H DOUT7_H DOUT6_H DOUT5_H DOUT4_H DOUT3_H DOUT2_H DOUT1_H
-+ DOUT0_H PD_H ISO PCHB SAE WLEN VSS wires
++ DOUT0_H PD_H ISO WLEN VSS wires
 
 .ends dahram

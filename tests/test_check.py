@@ -494,9 +494,8 @@ def test_preload_switches_hold_every_cell(pattern):
     assert len(levels) == 2 * patterns.ROWS * patterns.COLUMNS
     expected = patterns.cell_values(sequences[pattern].preload)
     for (row, column), value in expected.items():
-        node = f"xdut.xarray.xr{row}c{column}"
-        assert levels[f"{node}.q"] == value
-        assert levels[f"{node}.qb"] == 1 - value
+        assert levels[stimulus.storage_node(row, column, "q")] == value
+        assert levels[stimulus.storage_node(row, column, "qb")] == 1 - value
 
 
 # ----------------------------------------------------------------------------

@@ -141,9 +141,9 @@ The commands below build and check the macro.
 
 | Command          | What it does                                                                 |
 |------------------|------------------------------------------------------------------------------|
-| `make`           | netlists every leaf cell, synthesises the sequencer, draws the shifter bank, then runs a short demonstration of the whole macro at tt (section 4.1) |
-| `make layout`    | draws the shifter bank with `layout/ls_bank.tcl` into build/layout          |
-| `make check`     | the project's tests, then `signoff run` on signoff/ls_bank.toml and signoff/dahram.toml side by side, as CI runs it |
+| `make`           | netlists every leaf cell, synthesises the sequencer, draws the shifter bank and the core, then runs a short demonstration of the whole macro at tt (section 4.1) |
+| `make layout`    | draws the shifter bank with `layout/ls_bank.tcl`, and the array, the column slice, the sense amplifier and the core that places them with `layout/array.tcl`, `column.tcl`, `sense_amp.tcl` and `core.tcl`, into build/layout |
+| `make check`     | the project's tests, then `signoff run` on signoff/core.toml and then signoff/dahram.toml, with signoff/ls_bank.toml beside them, as CI runs it |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI, into doc/crossings_table.rst |
 | `make modes`     | the whole-macro retention at VRET at every corner (modes/modes.toml), outside CI |
 | `make flow`      | takes the sequencer through the stock OpenROAD flow into build/flow and prints its route violations and slacks |
@@ -160,7 +160,7 @@ march runs of the sign-off and every other row.
 benches/demo.sp through `signoff sim demo/demo.toml demo --corner tt`: a wake,
 then four words, one in each quarter of the array, written and read back
 in another order, at VDDL 0.8 V and 10 MHz, on
-transistors with the extracted shifter bank. While ngspice runs, it prints
+transistors with the extracted shifter bank and core. While ngspice runs, it prints
 the cycle it has reached. At the end it prints each read beside the word
 written, and it exits 0 only when the row demo_errors is met and every read
 in the waveform table is right. The march, with every word of the array,
@@ -177,8 +177,8 @@ which is installed from PyPI (`pip install matplotlib`) for the plots alone.
 | `signoff`        | the project's sign-off, which runs every bench and judges every row, DRC and LVS |
 | xschem           | netlists the leaf cells                                          |
 | Yosys            | synthesises the sequencer to sky130_fd_sc_hd cells               |
-| Magic            | draws the shifter bank; with Netgen, extraction and LVS in the sign-off |
-| KLayout          | the kit's DRC deck in the sign-off, and the layout plot          |
+| Magic            | draws the shifter bank and the core; with Netgen, extraction and LVS in the sign-off |
+| KLayout          | the kit's DRC deck in the sign-off, and the layout plots        |
 | ngspice          | every bench                                                      |
 | Icarus Verilog   | the sequencer's bench and reset test, and the behavioural model's test |
 | OpenROAD flow    | the stock sky130hd flow for the sequencer, in $FLOW_HOME         |
