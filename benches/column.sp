@@ -113,7 +113,7 @@ cw_blb0  blb0    0  7.0f
 cw_bl1   bl1     0  7.0f
 cw_blb1  blb1    0  7.0f
 cw_pchb  pchb    0  19.1f
-cw_sae   sae     0  52.3f
+cw_sae   sae     0  47.7f
 cw_wlen  wlen    0  4.0f
 cw_wl15  wl15    0  22.6f
 cw_dout0 dout0_h 0  10.0f

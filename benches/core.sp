@@ -3,8 +3,14 @@ drawn core testbench
 * core.sp  far-row read and write of the drawn core
 * ----------------------------------------------------------------------------
 
+* The control block and decoder are drivers of the bench here, on their
+* schematics, so their leaf cells come with them.
 .include spice/control.spice
 .include spice/decoder.spice
+.include build/netlist/delay_chain.spice
+.include build/netlist/predecoder.spice
+.include build/netlist/row_nand.spice
+.include build/netlist/wl_driver.spice
 .include spice/array.spice
 .include spice/column.spice
 .include spice/core.spice

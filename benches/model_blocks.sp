@@ -119,7 +119,7 @@ xdrvf  0 0 wlf vddp 0 wl_driver
 xmux  bl blb vddp vddp 0 vddp 0 0 sbl sblb vddp vddp vddp 0 colmux
 xsae  0 sae_src 0 0 vddp vddp  sae  sky130_fd_sc_hd__and2b_2
 vsae  sae_src 0  pwl(0 0 2n 0 2.3n {vdd})
-cw_sae  sae  0  52.3f
+cw_sae  sae  0  47.7f
 cl_sae  sae  0  42f
 xsa   sbl sblb sae 0 q qb vddp 0 sense_amp
 xiso  qb 0 dout_h vddh 0 iso_gate

@@ -39,7 +39,7 @@ xsae   0 sae_src 0 0 vddp vddp  sae  sky130_fd_sc_hd__and2b_2
 
 * SAE wire of the drawn core, and the other seven sense amplifiers at 6 fF
 * each (tt)
-cwsae  sae  0  52.3f
+cwsae  sae  0  47.7f
 clsae  sae  0  42f
 
 * ----------------------------------------------------------------------------

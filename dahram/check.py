@@ -28,31 +28,35 @@ def bit_errors(value, expected):
     return sum(1 for bit, level in enumerate(value) if level != (expected >> bit) & 1)
 
 
-def read_errors(sequence, douts, period, supply, phase=None):
+def read_errors(sequence, douts, period, supply, phase=None, reads=None):
+    """Wrong DOUT bits over the reads of a phase, or of the cycles in reads."""
     start, stop = sequence.phases[phase] if phase else (0, len(sequence))
     errors = 0
     for index, cycle in enumerate(sequence.cycles):
-        if cycle.is_read and start <= index < stop:
+        if cycle.is_read and start <= index < stop and (reads is None or index in reads):
             value = word_at(douts, patterns.sample_time(index, period), supply)
             errors += bit_errors(value, cycle.expect)
     return errors
+
+
+def masked_reads(sequence):
+    """Cycles that read a word a masked write has changed."""
+    masked, reads = set(), set()
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.is_masked:
+            masked.add(cycle.addr)
+        elif cycle.is_read and cycle.addr in masked:
+            reads.add(index)
+    return reads
 
 
 def mask_errors(sequence, douts, period, supply):
     """Wrong DOUT bits in reads of words that a masked write has changed."""
-    masked = set()
-    errors = 0
-    for index, cycle in enumerate(sequence.cycles):
-        if cycle.is_write and cycle.mask != 0xFF:
-            masked.add(cycle.addr)
-        elif cycle.is_read and cycle.addr in masked:
-            value = word_at(douts, patterns.sample_time(index, period), supply)
-            errors += bit_errors(value, cycle.expect)
-    return errors
+    return read_errors(sequence, douts, period, supply, reads=masked_reads(sequence))
 
 
 def masked_writes(sequence):
-    return any(cycle.is_write and cycle.mask != 0xFF for cycle in sequence.cycles)
+    return any(cycle.is_masked for cycle in sequence.cycles)
 
 
 def hold_errors(sequence, douts, period, supply):

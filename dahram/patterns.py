@@ -100,6 +100,10 @@ class Cycle:
     def is_read(self):
         return self.expect is not None
 
+    @property
+    def is_masked(self):
+        return self.is_write and self.mask != 0xFF
+
 
 @dataclass
 class Sequence:
@@ -221,10 +225,6 @@ def row_pass_byte(row):
     return (row << 4) | (~row & 0xF)
 
 
-def row_pass_mask(row):
-    return ROW_PASS_MASKS[row]
-
-
 def row_reads(contents):
     return [read(row_pass_word(row), contents[row_pass_word(row)]) for row in range(ROWS)]
 
@@ -244,7 +244,7 @@ def row_pass():
     for row in range(ROWS):
         preload[row_pass_word(row)] = row_pass_byte(row) ^ 0xFF
     cycles = wake_cycles()
-    cycles += [write(row_pass_word(row), row_pass_byte(row), row_pass_mask(row))
+    cycles += [write(row_pass_word(row), row_pass_byte(row), ROW_PASS_MASKS[row])
                for row in range(ROWS)]
     sequence = Sequence(cycles, preload)
     contents = sequence.contents()

@@ -178,11 +178,11 @@ of the sign-off runs at VDDL 0.8 V.
      - 10 MHz
      - 50 % duty cycle
    * - access time, CLK at VDDL/2 to DOUT at VDDL/2
-     - 14.90 ns
-     - ss_cold, VDDL 0.8 V, worst read whose data changes (run O)
+     - 16.31 ns
+     - ss_cold, VDDL 0.8 V, checkerboard, worst read whose data changes, with the first cut of the drawn core (run Q, section 5.4)
    * - access time
      - 5.07 ns
-     - tt, VDDL 1.8 V, the row pass (run N)
+     - tt, VDDL 1.8 V, the row pass, before the core was drawn (run N)
    * - READY before the second rising edge after release
      - 41.2 ns to 48.3 ns
      - every corner and crossing, VDDL 0.8 V and 1.8 V
@@ -381,7 +381,7 @@ the branch of the retention work, which landed as a whole in commit
      - every corner, 30 samples
      - schematic
    * - split_mv (project)
-     - at least 56 mV
+     - at least 77 mV
      - 715.9 mV, mean less three sigma
      - ss_cold, 30 samples
      - schematic
@@ -490,7 +490,90 @@ every corner (design review, section 3).
 Each block's shortest bench also ran at eight crossings of the VDDH,
 temperature and resistor ranges outside CI, and met every row there. The
 whole-macro wake bench read every row right at all eight, at VDDL 0.8 V and
-1.8 V (dahram crossings, section 2).
+1.8 V (dahram crossings, section 2). These runs predate the drawn core.
+
+5.4 Figures with the drawn core
+-------------------------------
+
+The figures of sections 5.1 to 5.3 come from runs in which the whole-macro
+benches simulated the schematic array and column with estimated wire
+loads. Since then the core (section 11.2) replaces them in every
+whole-macro bench. Run Q is the set of ``signoff sim`` runs made with the
+drawn core, each at one corner, listed in the table below. The whole-macro
+runs of run Q simulated the first cut of the core with every capacitor of
+its extraction. Its sense amplifier had a systematic offset (design
+failures, section 34), which the present core removes, and the macro's
+configuration now folds the couplings under 0.2 fF to ground (design
+review, section 2.12). The saoffset and core runs simulated the present
+core. Every whole-macro run of run Q checked the 256 cells against their
+preload before its first access.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 32 24
+
+   * - Bench
+     - Corner, condition
+     - Figures
+     - Netlist
+   * - march
+     - tt, checkerboard, VDDL 0.8 V
+     - 0 bits and 0 hold errors, access 9.795 ns
+     - first cut, full extraction
+   * - march
+     - ss_cold, checkerboard, VDDL 0.8 V
+     - 0 bits and 0 hold errors, access 16.31 ns
+     - first cut, full extraction
+   * - march
+     - sf_cold, inverse checkerboard, VDDL 0.8 V
+     - 0 bits and 0 hold errors, access 15.00 ns
+     - first cut, full extraction
+   * - retention
+     - tt
+     - retention, wake and mask errors 0, READY 44.3 ns before the second edge
+     - first cut, full extraction
+   * - startup
+     - ss_cold
+     - 0 errors
+     - first cut, full extraction
+   * - power
+     - tt, VDDL 0.8 V, 16 random accesses
+     - 81.0 uW, bound 96.3 uW, mask errors 0
+     - first cut, full extraction
+   * - pdcurrent
+     - ff_hot, VDDL 0.8 and 1.8 V, and VRET 0.7 V
+     - 0.255, 0.287 and 0.089 uA
+     - first cut, full extraction
+   * - column
+     - tt, 30 samples
+     - 0 bits read wrong, split 866.4 mV mean less three sigma
+     - first cut of the sense amplifier, extracted
+   * - writemask
+     - tt
+     - 0 wrong cell checks
+     - first cut of the sense amplifier, extracted
+   * - saoffset
+     - every corner, 30 samples
+     - offset sigma 11.67 to 12.25 mV (ff_hot), means -1.07 to +6.50 mV
+     - present sense amplifier, extracted
+   * - core
+     - tt
+     - 0 bits read wrong, split 852.8 mV
+     - present core, full extraction
+   * - core
+     - tt
+     - 0 bits read wrong, split 846.8 mV
+     - present core, couplings under 0.2 fF folded
+   * - core (``signoff run signoff/core.toml``)
+     - every corner
+     - 0 bits read wrong, split 643.0 mV (ss_cold) to 1,073.7 mV (ff_hot), DRC and LVS clean, planted crossing caught; SIGNOFF PASS
+     - present core, full extraction
+
+The access time at tt rose from 8.99 ns (run O) to 9.80 ns and at ss_cold
+from 14.90 ns to 16.31 ns, and the power at tt from 69.6 uW (run N) to
+81.0 uW. The drawn wordline, SAE and PCHB carry three to eight times the
+wire that was estimated for them (design review, section 2.12). The bound
+of power_bound_uw, 96.3 uW, is within 4 % of its limit of 100 uW.
 
 6 Access time and the model
 ===========================
@@ -1050,7 +1133,11 @@ under the kit's standard logic rules by four Magic scripts: the array, the
 upper column slice, the sense amplifier and the core that places them. It
 measures 65.9 um by 62.5 um (4,118 um\ :sup:`2`), with 2,232 devices and
 56 ports, and its extraction, with wiring capacitance only, is simulated
-in every whole-macro bench in place of the array and column netlists.
+in every whole-macro bench in place of the array and column netlists. In
+those benches each coupling under 0.2 fF is folded to ground on both of
+its nets, which keeps every net's capacitance and cuts the run time by a
+sixth (design review, section 2.12). The core's own configuration simulates
+the full extraction.
 
 The bitcell is 4.00 um by 1.65 um (6.60 um\ :sup:`2`). Each row is the
 mirror of the one below it, so that a pair of rows shares the bitline

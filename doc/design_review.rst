@@ -286,6 +286,30 @@ signoff/pending.
        (``mask_errors``); the row pass's sixteen masked writes at tt
        (``mask_errors_row_pass``); the write-path block bench at every
        corner (``mask_write_errors``), with the planted crossed mask lane.
+   * - R26
+     - medium
+     - Every bitline, wordline, PCHB and SAE load of the macro was an
+       estimate. Drawn and extracted, the wordline wire is 22.6 fF against
+       7.5 fF estimated, SAE 47.7 fF against 6.0 fF and PCHB 19.1 fF
+       against 6.0 fF, while the bitlines' 6.7 to 7.0 fF match the 7.2 fF
+       estimated (section 2.12).
+     - The array and its column periphery are drawn as the core, and every
+       whole-macro bench simulates its extraction beside the drawn bank.
+       The column, sense amplifier and model block benches take the
+       extracted wires in place of the estimates.
+     - The core's own configuration: DRC, LVS and ``core_read_errors`` on
+       its extraction at every corner, with the planted bitline crossing;
+       every whole-macro row of the macro's configuration.
+   * - R27
+     - medium
+     - The first drawn sense amplifier gave sa twice the drain junction of
+       sab, and an offset of -35.6 mV mean at tt on its extraction
+       (design failures, section 34).
+     - Each latch row is two mirrored strips, so sa and sab have equal
+       junctions, on tracks of equal length.
+     - The saoffset bench simulates the drawn sense amplifier extracted at
+       every corner (``sa_offset_sigma_mv``), and the column bench reads
+       through it (``read_errors``, ``split_mv``).
 
 2 Run time
 ==========
@@ -1619,6 +1643,87 @@ took 135 to 157 s. A largest step of 25 or 50 ns in place of 10 ns more
 than doubled the processor time and left 48 and 150 cells off their
 preload, so it was not kept.
 
+2.12 The drawn core
+-------------------
+
+The core (the array with its column periphery) replaced the schematic
+array, the schematic column and their estimated wire loads in every
+whole-macro bench. The table below compares the estimates of the wire-load
+netlist with Magic's extraction of the core, the wiring capacitance of
+each net to every other net, summed. Junction and gate capacitance is in
+the device models in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Net
+     - Count
+     - Estimate, fF
+     - Extracted, fF
+   * - BL and BLB
+     - 32
+     - 7.2
+     - 6.66 to 7.03
+   * - WL
+     - 16
+     - 7.5
+     - 20.36 to 22.58
+   * - PCHB
+     - 1
+     - 6.0
+     - 19.13
+   * - SAE
+     - 1
+     - 6.0
+     - 47.67
+
+The bitlines come out close to their estimate, although they are about
+half of the 60 um assumed, because each crosses a VDDH rail, a VSS rail and
+a wordline strap in every cell. The wordline is three times its estimate,
+because its poly runs the whole row beside the cells' own poly and its
+metal 1 strap runs close beside the VDDH rail. SAE runs the width of the
+slices in metal 1 and drops through each sense amplifier's latch. The
+column, sense amplifier and model block benches now take the extracted
+figures.
+
+The extraction holds 8,714 capacitors, against 2,232 devices in the core,
+and ngspice spends time on each of them at every timepoint. On a copy of
+the tt march deck cut to 12.5 cycles, with the first cut of the sense
+amplifier (8,649 capacitors) and three copies run side by side, the
+transient took 369.5 s with the full extraction (4,285 timepoints), 291.8
+s with no capacitor of the core at all (4,265) and 310.2 s with every
+coupling under 0.2 fF folded to ground on both of its nets (4,374), where
+each net keeps its total capacitance and 2,169 capacitors remained (2,225
+on the present core). A copy with every coupling folded to ground, 15,561
+capacitors, took 500.5 s, so the count of capacitors, not the couplings
+between nets, sets the cost. The macro's configuration
+therefore simulates the folded extraction (scripts/fold_caps.py, run by
+the Makefile on the netlist of ``signoff extract``), which keeps the
+couplings of 0.2 fF and more, among them the bitlines' to RSELB and VDDH.
+The core's own configuration simulates the full extraction. Its bench at
+tt read every bit right both ways, with a split of 852.8 mV in 77.0 s of
+analysis on the full extraction and 846.8 mV in 60.8 s on the folded one.
+
+The core's bench reads the far row of every column against the other 15
+cells of each bitline, writes over it and reads it back, at the five
+corners without mismatch. With 30 samples at each corner it would take
+about 150 runs of 60 to 80 s, more than the row pass, so the mismatch of
+the read path is held instead by the saoffset and column benches, which
+simulate the drawn sense amplifier from its own extraction, and by the
+snm and writemargin benches on the schematic bitcell.
+
+A planted crossing of one column's BL with its own BLB is not a fault that
+LVS can see: the bitcell and the column are symmetric, so that layout is
+the schematic with q and qb of the column's cells exchanged. A patched copy
+of the core script with BL5 and BLB5 crossed passed DRC and LVS, so the
+planted fault crosses BLB5 with BL6 instead, which LVS rejects.
+
+Each whole-macro ngspice run with the core holds about 2.7 GB. Eight of
+them fill this machine's 24 GB, and a ninth run started beside eight was
+killed for want of memory, so ``make check`` runs the core's configuration
+before the macro's, with only the short run of the bank beside it.
+
 3 Split against offset
 ======================
 
@@ -1672,4 +1777,41 @@ e1e84a9, on the schematic netlists.
      - 16.3
 
 The split clears the offset budget by 14 times or more at every corner,
-and the project row split_mv holds it to the largest budget, 56 mV.
+and the project row split_mv held it to the largest budget, 56 mV.
+
+The table below gives the offset of the drawn sense amplifier, simulated
+from its extraction with the extracted SAE wire (run Q of the datasheet,
+section 5.4). Its sigma is 3.1 to 3.4 mV larger than the schematic's,
+with the wiring of the latch nodes 0.39 fF apart (design failures,
+section 34). The largest budget is 76.8 mV at fs_hot, so split_mv now
+holds 77 mV, which the splits of the schematic column still clear by 9
+times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Offset mean
+     - Offset sigma
+     - Six sigma plus the mean's size
+   * - tt
+     - +2.02 mV
+     - 11.92 mV
+     - 73.5 mV
+   * - ss_cold
+     - +6.50 mV
+     - 11.67 mV
+     - 76.5 mV
+   * - ff_hot
+     - -1.07 mV
+     - 12.25 mV
+     - 74.6 mV
+   * - sf_cold
+     - +0.01 mV
+     - 11.74 mV
+     - 70.5 mV
+   * - fs_hot
+     - +4.04 mV
+     - 12.13 mV
+     - 76.8 mV

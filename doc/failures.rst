@@ -731,3 +731,28 @@ Cause
 Fix
   Every via1 of the core script is drawn 0.26 um square, as in the bank's
   script, and LVS matched the 2,232 devices of the core.
+
+34 Systematic offset of the first drawn sense amplifier
+=======================================================
+
+Seen
+  Simulated from its extraction, the first drawn sense amplifier had an
+  input offset of -35.6 mV mean and 10.7 mV sigma at tt over the 30
+  samples of the saoffset bench, against about -1 mV mean on the
+  schematic.
+
+Cause
+  Each latch row was one strip, sa, A, VDDP, B, sab, B, VDDP, A, sa, so sa
+  had two end diffusions and sab one shared middle diffusion: 1.130 um\ :sup:`2`
+  of drain junction against 0.755 um\ :sup:`2`. Its wires gave sa 6.69 fF
+  against 6.05 fF for sab as well.
+
+Fix
+  Each latch row is now two mirrored strips, sa, A, VDDP, B, sab and sab,
+  B, VDDP, A, sa, still common-centroid with a dummy at each end, so both
+  nodes have 1.130 um\ :sup:`2` of junction and 10.79 um of perimeter. The
+  sa and sab tracks are equal in length, and SAE and iso pass between an
+  sa and an sab node. The wiring still gives sa 0.39 fF more than sab (7.39
+  against 7.00 fF), mostly to the rails beside the outer dummies, but the
+  couplings to the nets that switch while the latch decides largely cancel,
+  and the mean offset at tt became +1.44 mV with 11.98 mV sigma.

@@ -75,8 +75,12 @@ low-VDDL run with that MPD2 alone (design failures, section 32), and the
 present commit has MPD2 1.1 um long and the pins 2 ns after the edge. The
 figures marked (O) come from `signoff sim` runs of the present netlists
 (run O of the datasheet, section 5.1), and the other figures from run N.
-The whole-macro benches simulate the extracted shifter bank and the schematic netlists of
-every other block. The rows of the retention at VRET marked (modes) come
+In those runs the whole-macro benches simulated the extracted shifter bank
+and the schematic netlists of every other block, with estimated wire loads
+for the array and its column. The core (the array and its column
+periphery) has been drawn since, and every whole-macro bench now simulates
+it extracted beside the bank. The second table below gives the figures of
+the runs made with it. The rows of the retention at VRET marked (modes) come
 from `make modes` on commit 81caf1b (run M), before the masks, outside CI.
 The model's records and plots come from the `make records` runs of the
 retention work's circuits (datasheet, section 6).
@@ -115,7 +119,7 @@ retention work's circuits (datasheet, section 6).
 | failsafe_active_ua         | at most 0.1 uA  | 0.059 uA              | ff_hot, VDDL 0.8 V             | schematic  |
 | sa_offset_sigma_mv         | at most 15 mV   | 9.12 mV (sigma)       | ff_hot                         | schematic  |
 | read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | schematic  |
-| split_mv                   | at least 56 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  |
+| split_mv                   | at least 77 mV  | 715.9 mV (3 sigma)    | ss_cold                        | schematic  |
 | write_margin_mv            | at least 100 mV | 327.6 mV (3 sigma)    | fs_hot                         | schematic  |
 | shifter_mismatch_delay_ns  | at most 15 ns   | 6.43 ns               | ss_cold, 30 samples, MPD2 1.15 um | extracted  |
 | model_read_errors          | 0 bits          | 0 bits                | every corner, VDDL 0.8 to 1.8 V | extracted |
@@ -125,6 +129,34 @@ retention work's circuits (datasheet, section 6).
 
 Every run that starts from a preloaded array checks all 256 cells against
 the preload before its first access, and fails if one is off it.
+
+The table below gives the figures of the `signoff sim` runs made with the
+drawn core, one corner each (run Q of the datasheet, section 5.4). The
+whole-macro runs simulated the first cut of the core, whose sense
+amplifier had a systematic offset, with every capacitor of its extraction,
+and the saoffset and core runs the present core. The source "extracted"
+here means the drawn bank and the drawn core, each from its extraction.
+
+| Row                        | Limit           | Figure                | Corner, condition              | Source     |
+|----------------------------|-----------------|-----------------------|--------------------------------|------------|
+| bit_errors                 | 0 bits          | 0 bits                | tt and ss_cold, checkerboard; sf_cold, inverse | extracted |
+| access_ns                  | at most 40 ns   | 16.31 ns              | ss_cold, VDDL 0.8 V            | extracted  |
+| hold_errors                | 0 bits          | 0 bits                | the same three runs            | extracted  |
+| retention_errors, wake_errors, mask_errors | 0 bits | 0 bits       | tt                             | extracted  |
+| startup_errors             | 0 errors        | 0 errors              | ss_cold                        | extracted  |
+| pd_current_ua              | at most 3 uA    | 0.287 uA              | ff_hot, VDDL 1.8 V             | extracted  |
+| pd_current_vret_ua         | at most 0.1 uA  | 0.089 uA              | ff_hot, VDDH and VDDL 0.7 V    | extracted  |
+| power_uw                   | at most 100 uW  | 81.0 uW               | tt, 16 random accesses         | extracted  |
+| power_bound_uw             | at most 100 uW  | 96.3 uW               | tt                             | extracted  |
+| sa_offset_sigma_mv         | at most 15 mV   | 12.25 mV (sigma)      | ff_hot, 30 samples; means -1.07 to +6.50 mV | extracted sense amplifier |
+| core_read_errors (core)    | 0 bits          | 0 bits, split 643.0 mV at worst | every corner, `signoff run signoff/core.toml` | extracted core |
+
+The core's own configuration (signoff/core.toml) judges its DRC, LVS and
+core_read_errors at the five corners, and plants a crossing of two
+bitlines that LVS must catch. Its run ended SIGNOFF PASS. With the core the access time at tt rose
+from 8.99 ns (run O) to 9.80 ns (run Q), and the drawn wordline and SAE
+carry three and eight times their estimated wire (design review, section
+2.12).
 
 That CI run took 75.7 minutes (4,544 s) on this session's machine, whose
 march took 1,872 s of analysis at tt, pattern 1, with eight runs sharing
