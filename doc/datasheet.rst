@@ -504,8 +504,8 @@ runs of run Q simulated the first cut of the core with every capacitor of
 its extraction. Its sense amplifier had a systematic offset (design
 failures, section 34), which the present core removes, and the macro's
 configuration now folds the couplings under 0.2 fF to ground (design
-review, section 2.12). The saoffset and core runs simulated the present
-core. Every whole-macro run of run Q checked the 256 cells against their
+review, section 2.12). The saoffset, column and core runs simulated the
+present core. Every whole-macro run of run Q checked the 256 cells against their
 preload before its first access.
 
 .. list-table::
@@ -545,9 +545,9 @@ preload before its first access.
      - 0.255, 0.287 and 0.089 uA
      - first cut, full extraction
    * - column
-     - tt, 30 samples
-     - 0 bits read wrong, split 866.4 mV mean less three sigma
-     - first cut of the sense amplifier, extracted
+     - every corner, 30 samples
+     - 0 bits read wrong, split 635.4 mV (ss_cold) to 1,064.7 mV (ff_hot), mean less three sigma
+     - present sense amplifier, extracted, with the extracted wires
    * - writemask
      - tt
      - 0 wrong cell checks

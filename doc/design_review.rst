@@ -1722,7 +1722,15 @@ planted fault crosses BLB5 with BL6 instead, which LVS rejects.
 Each whole-macro ngspice run with the core holds about 2.7 GB. Eight of
 them fill this machine's 24 GB, and a ninth run started beside eight was
 killed for want of memory, so ``make check`` runs the core's configuration
-before the macro's, with only the short run of the bank beside it.
+before the macro's, with only the short run of the bank beside it. The
+first clean clone CI run with the core, of commit 7740991, was spoiled in
+the same way: ``signoff sim`` runs started beside it outside CI ran the
+machine out of memory, and the kernel killed 17 ngspice runs, the twelve
+marches among them, so it gave no whole-macro figure and no run time. Its
+core configuration had failed before that, because the fs_hot corner of
+the core's limits lacked its clock period and the planted crossing's build
+ran the folded extraction, which stops at the failed match. Both are
+mended.
 
 3 Split against offset
 ======================
@@ -1784,8 +1792,9 @@ from its extraction with the extracted SAE wire (run Q of the datasheet,
 section 5.4). Its sigma is 3.1 to 3.4 mV larger than the schematic's,
 with the wiring of the latch nodes 0.39 fF apart (design failures,
 section 34). The largest budget is 76.8 mV at fs_hot, so split_mv now
-holds 77 mV, which the splits of the schematic column still clear by 9
-times.
+holds 77 mV. The column bench, which now reads through the drawn sense
+amplifier with the extracted wires, gave splits of 635.4 mV (ss_cold) to
+1,064.7 mV (ff_hot), mean less three sigma, 8.3 times that budget or more.
 
 .. list-table::
    :header-rows: 1

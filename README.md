@@ -134,7 +134,7 @@ The table below gives the figures of the `signoff sim` runs made with the
 drawn core, one corner each (run Q of the datasheet, section 5.4). The
 whole-macro runs simulated the first cut of the core, whose sense
 amplifier had a systematic offset, with every capacitor of its extraction,
-and the saoffset and core runs the present core. The source "extracted"
+and the saoffset, column and core runs the present core. The source "extracted"
 here means the drawn bank and the drawn core, each from its extraction.
 
 | Row                        | Limit           | Figure                | Corner, condition              | Source     |
@@ -149,6 +149,8 @@ here means the drawn bank and the drawn core, each from its extraction.
 | power_uw                   | at most 100 uW  | 81.0 uW               | tt, 16 random accesses         | extracted  |
 | power_bound_uw             | at most 100 uW  | 96.3 uW               | tt                             | extracted  |
 | sa_offset_sigma_mv         | at most 15 mV   | 12.25 mV (sigma)      | ff_hot, 30 samples; means -1.07 to +6.50 mV | extracted sense amplifier |
+| read_errors                | 0 bits          | 0 bits                | every corner, 30 samples       | sense amplifier extracted, the rest schematic |
+| split_mv                   | at least 77 mV  | 635.4 mV (3 sigma)    | ss_cold, 30 samples            | sense amplifier extracted, the rest schematic |
 | core_read_errors (core)    | 0 bits          | 0 bits, split 643.0 mV at worst | every corner, `signoff run signoff/core.toml` | extracted core |
 
 The core's own configuration (signoff/core.toml) judges its DRC, LVS and
