@@ -165,7 +165,8 @@ sequencer's states. r1 to r4 are the rising edges after PD falls.
 ----------
 
 The table below gives the timing of the pins. The access time is the worst
-of the sign-off runs at VDDL 0.8 V.
+of the sign-off runs at VDDL 0.8 V, with each DOUT pin loaded by one VDDL
+gate and 10 fF; it grows with the load on DOUT.
 
 .. list-table::
    :header-rows: 1
@@ -179,10 +180,10 @@ of the sign-off runs at VDDL 0.8 V.
      - 50 % duty cycle
    * - access time, CLK at VDDL/2 to DOUT at VDDL/2
      - 16.31 ns
-     - ss_cold, VDDL 0.8 V, checkerboard, worst read whose data changes, with the first cut of the drawn core (run Q, section 5.4)
+     - ss_cold, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF, checkerboard, worst read whose data changes, with the first cut of the drawn core (run Q, section 5.4)
    * - access time
      - 5.07 ns
-     - tt, VDDL 1.8 V, the row pass, before the core was drawn (run N)
+     - tt, VDDL 1.8 V, DOUT loaded by one VDDL gate and 10 fF, the row pass, before the core was drawn (run N)
    * - READY before the second rising edge after release
      - 41.2 ns to 48.3 ns
      - every corner and crossing, VDDL 0.8 V and 1.8 V
@@ -258,7 +259,7 @@ the branch of the retention work, which landed as a whole in commit
    * - access_ns
      - at most 40 ns
      - 14.90 ns
-     - ss_cold, VDDL 0.8 V, checkerboard, run O
+     - ss_cold, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF, checkerboard, run O
      - extracted
    * - shifter_rise_ns
      - at most 15 ns
@@ -517,15 +518,15 @@ preload before its first access.
      - Figures
      - Netlist
    * - march
-     - tt, checkerboard, VDDL 0.8 V
+     - tt, checkerboard, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF
      - 0 bits and 0 hold errors, access 9.795 ns
      - first cut, full extraction
    * - march
-     - ss_cold, checkerboard, VDDL 0.8 V
+     - ss_cold, checkerboard, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF
      - 0 bits and 0 hold errors, access 16.31 ns
      - first cut, full extraction
    * - march
-     - sf_cold, inverse checkerboard, VDDL 0.8 V
+     - sf_cold, inverse checkerboard, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF
      - 0 bits and 0 hold errors, access 15.00 ns
      - first cut, full extraction
    * - retention
@@ -847,8 +848,8 @@ current that flows from VDDL.
 Run C took 32 random accesses. The power bench of CI now takes 16, each
 with a random mask, whose average at VDDL 0.8 V is 69.6 uW with a standard
 error of 6.6 %, so the bound of three standard errors, 84.4 uW, stays
-under the limit of 100 uW (run N, project row power_bound_uw). Writes draw about 90 uW and reads
-about 50 uW, so the average follows the share of writes.
+under the limit of 100 uW (run N, project row power_bound_uw). A write
+draws more than a read, so the average follows the share of writes.
 
 10 Retention at VRET
 ====================

@@ -89,7 +89,7 @@ retention work's circuits (datasheet, section 6).
 |----------------------------|-----------------|-----------------------|--------------------------------|------------|
 | bit_errors                 | 0 bits          | 0 bits (N and O)      | every corner, VDDL 0.8 V       | extracted  |
 | function_tt                | 0 bits          | 0 bits                | tt, VDDL 0.8 V and 1.8 V       | extracted  |
-| access_ns                  | at most 40 ns   | 14.90 ns (O)          | ss_cold, VDDL 0.8 V            | extracted  |
+| access_ns                  | at most 40 ns   | 14.90 ns (O)          | ss_cold, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF | extracted  |
 | shifter_rise_ns            | at most 15 ns   | 5.85 ns (O)           | ss_cold, VDDL 0.8 V            | extracted  |
 | shifter_fall_ns            | at most 15 ns   | 4.61 ns (O)           | ss_cold, VDDL 0.8 V            | extracted  |
 | shifter_skew_pct (stretch) | at most 20 %    | 13.39 % (O)           | ff_hot, VDDL 1.2 V             | extracted  |
@@ -140,7 +140,7 @@ here means the drawn bank and the drawn core, each from its extraction.
 | Row                        | Limit           | Figure                | Corner, condition              | Source     |
 |----------------------------|-----------------|-----------------------|--------------------------------|------------|
 | bit_errors                 | 0 bits          | 0 bits                | tt and ss_cold, checkerboard; sf_cold, inverse | extracted |
-| access_ns                  | at most 40 ns   | 16.31 ns              | ss_cold, VDDL 0.8 V            | extracted  |
+| access_ns                  | at most 40 ns   | 16.31 ns              | ss_cold, VDDL 0.8 V, DOUT loaded by one VDDL gate and 10 fF | extracted  |
 | hold_errors                | 0 bits          | 0 bits                | the same three runs            | extracted  |
 | retention_errors, wake_errors, mask_errors | 0 bits | 0 bits       | tt                             | extracted  |
 | startup_errors             | 0 errors        | 0 errors              | ss_cold                        | extracted  |
