@@ -165,8 +165,7 @@ sequencer's states. r1 to r4 are the rising edges after PD falls.
 ----------
 
 The table below gives the timing of the pins. The access time is the worst
-of the sign-off runs at VDDL 0.8 V, with each DOUT pin loaded by one VDDL
-gate and 10 fF; it grows with the load on DOUT.
+of the sign-off runs at VDDL 0.8 V.
 
 .. list-table::
    :header-rows: 1
